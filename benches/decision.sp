@@ -1,0 +1,69 @@
+* comparator slice decision time
+
+.options method=gear reltol=1e-4
+.param pos=1 thr=0
+.csparam half={vdd/2}
+.csparam position={pos}
+
+VDD vdd 0 {vdd}
+
+* bias and references
+IB 0 ibias 50u
+RB ibias 0 1meg
+XBIAS ibias VBN VBD vdd 0 preamp_bias
+VRP vrp 0 {vrefp}
+VRN vrn 0 {vrefn}
+RRP vrp VREFP 10
+RRN vrn VREFN 10
+XLAD VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 0 ladder
+
+* input, steps 0.3 ns after each strobe while the T/H would track
+* full scale each side, then 12.5 mV above the threshold, full scale, 12.5 mV below
+* thr is set below from the tap voltages, so the 10 ohm feeds do not move the step.
+.param xa=0.2 xb=-0.2 xu={(thr+0.0125)/2} xd={(thr-0.0125)/2}
+VIP vip 0 pwl(0 {vcm+xa} 1.3n {vcm+xa} 1.4n {vcm+xb} 3.3n {vcm+xb} 3.4n {vcm+xa} 5.3n {vcm+xa} 5.4n {vcm+xb}
++ 7.3n {vcm+xb} 7.4n {vcm+xu} 9.3n {vcm+xu} 9.4n {vcm+xa} 11.3n {vcm+xa} 11.4n {vcm+xd})
+VIN vin 0 pwl(0 {vcm-xa} 1.3n {vcm-xa} 1.4n {vcm-xb} 3.3n {vcm-xb} 3.4n {vcm-xa} 5.3n {vcm-xa} 5.4n {vcm-xb}
++ 7.3n {vcm-xb} 7.4n {vcm-xu} 9.3n {vcm-xu} 9.4n {vcm-xa} 11.3n {vcm-xa} 11.4n {vcm-xd})
+RIP vip HP 25
+RIN vin HN 25
+* hold capacitors with the other 30 preamp gates, a stand-in for the track-and-hold
+CHP HP 0 2.5p
+CHN HN 0 2.5p
+
+* slice at position 1, taps T1 and T31
+XPRE HP HN T1 T31 PP PN VBN vdd 0 preamp
+* wire estimate
+CwireP PP 0 3f
+CwireN PN 0 3f
+XCMP PP PN CLKC Q QB vdd 0 comparator
+
+* stand-in for the clock tree, strobes at 1 ns plus 2 ns steps
+VCK ck 0 pulse(0 {vdd} 0.985n 30p 30p 970p 2n)
+RCK ck CLKC 50
+
+* encoder input and route, estimate
+CQ Q 0 5f
+CQB QB 0 5f
+
+.ic v(Q)=0
+
+.control
+save CLKC Q T1 T31
+op
+let taps = v(T1) - v(T31)
+set text = "$&taps"
+alterparam thr = $text
+reset
+tran 5p 13.9n
+
+* strobes 5 and 7 after opposite full scale, hold checks after strobes 1 and 2
+meas tran t_rise trig v(CLKC) val=$&half rise=1 td=8.5n targ v(Q) val=$&half rise=1 td=8.5n
+meas tran t_fall trig v(CLKC) val=$&half rise=1 td=12.5n targ v(Q) val=$&half fall=1 td=12.5n
+meas tran q_high_min min v(Q) from=1.6n to=3.0n
+meas tran q_low_max max v(Q) from=3.6n to=5.0n
+let t_resolve_ps = max(t_rise, t_fall)*1e12
+let hold_disturb_mv = max(2*half - q_high_min, q_low_max)*1e3
+print position t_resolve_ps hold_disturb_mv
+.endc
+.end

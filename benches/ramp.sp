@@ -1,0 +1,29 @@
+* ramp
+
+.include $ROOT/cells/clock_gen.spice
+.include $ROOT/cells/preamp_bank.spice
+.include $ROOT/cells/comparator_bank.spice
+.include $ROOT/cells/adc.spice
+.include $ROOT/benches/converter_fixture.spice
+.model encoder_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/encoder.vvp"]
+
+.param samples=152
+.param start=4
+.param span=0.95
+.param stop={(samples + start + 3) * period}
+
+* differential ramp, 3 LSB beyond full scale at each end
+* It starts at the first counted hold edge and crosses 38 LSB in 152 samples, 4 a code.
+VINP INPSRC 0 pwl(0 {vcm - span/4} {start * period} {vcm - span/4} {(start + samples) * period} {vcm + span/4} {stop} {vcm + span/4})
+VINN INNSRC 0 pwl(0 {vcm + span/4} {start * period} {vcm + span/4} {(start + samples) * period} {vcm - span/4} {stop} {vcm - span/4})
+
+.tran 10p {stop} 0 100p
+
+.control
+save v(CLKSRC) v(INPSRC) v(INNSRC) v(D0) v(D1) v(D2) v(D3) v(D4) i(VDD) i(VREFP)
+run
+linearize v(CLKSRC) v(INPSRC) v(INNSRC) v(D0) v(D1) v(D2) v(D3) v(D4) i(VDD) i(VREFP)
+wrdata ramp.txt v(CLKSRC) v(INPSRC)-v(INNSRC) v(D0) v(D1) v(D2) v(D3) v(D4) i(VDD) i(VREFP)
+.endc
+
+.end

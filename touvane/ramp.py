@@ -1,0 +1,58 @@
+"""Figures of the slow ramp, read from the ramp deck's record."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from touvane.converter import sampled_codes
+from touvane.measure import MeasurementError, average_power_mw, max_code_error, missing_codes, read_columns, wraps
+
+PERIOD = 2e-9
+START = 4
+IBIAS = 50e-6
+
+
+def figures(record, vdd):
+    time, columns = read_columns(record, 9)
+    clock, vdiff = columns[:, 0], columns[:, 1]
+    bits = columns[:, 2:7]
+    supply, reference = columns[:, 7], columns[:, 8]
+
+    held, codes = sampled_codes(time, clock, bits, vdd / 2, PERIOD, START)
+    inputs = np.interp(held, time, vdiff)
+    error, worst_input = max_code_error(inputs, codes)
+
+    # whole periods after start-up; the ladder and IBIAS count at the supply voltage
+    start = held[0]
+    stop = start + PERIOD * np.floor((time[-1] - start) / PERIOD)
+    power = average_power_mw(time, -(supply + reference), vdd, start, stop) + vdd * IBIAS * 1e3
+
+    return {
+        "missing_codes": len(missing_codes(codes)),
+        "max_code_error": error,
+        "worst_input_mv": worst_input * 1e3,
+        "wraps": int(wraps(inputs, codes)),
+        "power_mw": power,
+        "samples": len(codes),
+        "first_code": int(codes[0]),
+        "last_code": int(codes[-1]),
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        result = figures(folder / "ramp.txt", vdd)
+    except MeasurementError as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
