@@ -1,6 +1,7 @@
 # Touvane build and checks
 
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -23,7 +24,7 @@ pytest:
 
 # every configuration, whole; the last line of each run is its verdict
 signoff: rtl
-	status=0; for config in $(RUNS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(RUNS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 test: rtl banks pytest signoff
 

@@ -62,8 +62,10 @@ meas tran t_rise trig v(CLKC) val=$&half rise=1 td=8.5n targ v(Q) val=$&half ris
 meas tran t_fall trig v(CLKC) val=$&half rise=1 td=12.5n targ v(Q) val=$&half fall=1 td=12.5n
 meas tran q_high_min min v(Q) from=1.6n to=3.0n
 meas tran q_low_max max v(Q) from=3.6n to=5.0n
-let t_resolve_ps = max(t_rise, t_fall)*1e12
+* The row asks for the trimmed code, which only the trim search gives, so this deck's
+* figure at code 0000 goes under its own name.
+let t_resolve_nominal_ps = max(t_rise, t_fall)*1e12
 let hold_disturb_mv = max(2*half - q_high_min, q_low_max)*1e3
-print position t_resolve_ps hold_disturb_mv
+print position t_resolve_nominal_ps hold_disturb_mv
 .endc
 .end

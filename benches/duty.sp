@@ -1,7 +1,6 @@
 * comparator clock duty over the trim codes
 .include $ROOT/cells/clock_gen.spice
-.include $ROOT/cells/comparator_bank.spice
-.options method=gear reltol=1e-4
+.options chgtol=1e-13
 .param code=0
 .csparam vddv={vdd}
 
@@ -27,16 +26,15 @@ VT3 trim3 0 {vdd*floor(code/8)}
 
 XCG clk trim0 trim1 trim2 trim3 vbd trk trkb clkc clkd vddc 0 clock_gen
 
-* real loads: the comparator bank on CLKC, the track-and-hold on TRK and TRKB
+* real loads: 31 comparators on CLKC, the track-and-hold on TRK and TRKB
 * Every comparator sees the same small input at the preamp output level, so all 31 decide
-* and reset each period.
+* alike and one instance with m=31 is the same load as the bank at a thirty-first of the cost.
 VINC inc 0 {vdd - 0.26}
 VIND ind 0 {vdd - 0.28}
-XBANK inc ind inc ind inc ind inc ind inc ind inc ind inc ind inc ind inc ind inc ind
-+ inc ind inc ind inc ind inc ind inc ind inc ind inc ind inc ind inc ind inc ind
-+ inc ind inc ind inc ind inc ind inc ind inc ind inc ind inc ind inc ind inc ind inc ind
-+ clkc q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27
-+ q28 q29 q30 q31 vddb 0 comparator_bank
+XLOAD inc ind clkc q qb vddb 0 comparator m=31
+CQ q 0 310f
+CQB qb 0 62f
+* encoder inputs and route of the 31 outputs, as in the bank
 Cwire_clkc clkc 0 150f
 * wire estimate across the array
 VTHP thp 0 {vcm}

@@ -55,3 +55,5 @@ Each note is a failure met while designing, with its cause and the fix that went
 **Encoder ports under d_cosim.** The Icarus shim packs each Verilog port into one 32-bit word, so a single 33-bit input port lost its top bit, and XSPICE takes exactly one input vector, so two vectors on the XSPICE side were read as input and output. The encoder shell now has a 31-bit thermometer port and a 2-bit control port, fed from one XSPICE input vector.
 
 **Cost of a time point.** One time point of the whole converter costs about 117 ms at tt with gear integration and reltol 1e-4, and 80 % of it is device evaluation (20 ns run of the ramp deck). An output step of 10 ps also capped the internal step at 10 ps. The converter decks now give a maximum step of 100 ps, use the default trapezoidal integration and reltol, and a charge tolerance of 0.1 pC. That halved the time points again. Against the default charge tolerance it moved CLKC edges by 3 ps and held values by 0.1 mV, and every output code stayed the same.
+
+**Duty deck with its real loads.** With the 31 comparators of the bank on CLKC and the track-and-hold on TRK, the duty deck did not finish its 16 codes within 30 minutes at tt. All 31 comparators see the same input in this deck and decide alike, so one comparator instance with m=31 is the same load. That instance raised the clock generator's power by 0.35 mW over one with m=1, which is 30 clock pins of 16 fF at 500 MHz, so the multiplier does reach the load. The deck then also moved to trapezoidal integration with the 0.1 pC charge tolerance and kept its 20 ps step limit, and it runs in 69 s at tt. On the capacitor-loaded version of the deck that change moved span, smallest step and nominal duty by at most 0.07 points against gear integration at reltol 1e-4, and the skew at code 0000 by 5 ps. A 100 ps step limit broke the measurement itself, because the time average of the soft threshold needs points inside every edge.
