@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from touvane.bench import report
 from touvane.converter import sampled_codes
 from touvane.measure import MeasurementError, coherent_sndr_db, enob_bits, read_columns
 
@@ -43,23 +44,15 @@ def transistor_codes(folder, vdd):
     return codes
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        run_spice(write_deck(folder))
-        codes = transistor_codes(folder, vdd)
-        sndr = coherent_sndr_db(codes, SIGNAL_BIN)
-    except MeasurementError as error:
-        print(f"agree: {error}", file=sys.stderr)
-        return 1
+def figures(folder, vdd):
+    run_spice(write_deck(folder))
+    codes = transistor_codes(folder, vdd)
+    sndr = coherent_sndr_db(codes, SIGNAL_BIN)
     (folder / "codes.txt").write_text(
         f"codes of {SAMPLES} samples, tone in bin {SIGNAL_BIN}, SNDR {sndr:.2f} dB\n"
         + " ".join(str(code) for code in codes) + "\n")
-    print(f"sndr_transistor_db = {sndr:.4f}")
-    print(f"enob_transistor_bits = {enob_bits(sndr):.4f}")
-    return 0
+    return {"sndr_transistor_db": sndr, "enob_transistor_bits": enob_bits(sndr)}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("agree", figures))

@@ -1,13 +1,12 @@
 """Figures of the slow ramp, read from the ramp deck's record."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from touvane.bench import report
 from touvane.converter import sampled_codes
-from touvane.measure import MeasurementError, average_power_mw, max_code_error, missing_codes, read_columns, wraps
+from touvane.measure import average_power_mw, max_code_error, missing_codes, read_columns, wraps
 
 PERIOD = 2e-9
 START = 4
@@ -41,18 +40,5 @@ def figures(record, vdd):
     }
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        result = figures(folder / "ramp.txt", vdd)
-    except MeasurementError as error:
-        print(f"ramp: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("ramp", lambda folder, vdd: figures(folder / "ramp.txt", vdd)))

@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from touvane.bench import report
 from touvane.measure import MeasurementError, average_power_mw, coherent_sndr_db, read_columns
 
 # tracking record: levels 0.6 to 1.0 V, 4 ns period, 2.6 ns of tracking
@@ -101,19 +102,11 @@ def clocked_figures(folder, vdd):
     return figures
 
 
-def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        figures = tracking_figures(folder)
-        figures.update(clocked_figures(folder, vdd))
-    except MeasurementError as error:
-        print(f"track_hold_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+def figures(folder, vdd):
+    result = tracking_figures(folder)
+    result.update(clocked_figures(folder, vdd))
+    return result
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("track_hold", figures))

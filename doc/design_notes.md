@@ -36,6 +36,8 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Nominal duty 52.1 % at tt.** The NMOS-starved and PMOS-starved edges of the direct path took different times. The NMOS current was raised to 280 uA against 240 uA for the PMOS, and the CLKC buffer widths were rebalanced, which gave 51.08 % (duty deck, tt).
 
+**Short track phase at the slow corners.** TRK rises after the strobe through a starved inverter, so that tracking never starts before the strobe, and the strobe path is six gate stages from the rising CLK edge. With the real track-and-hold on TRK the track phase is 597 ps at tt, 381 ps at ss_hot, 386 ps at ss_cold and 711 ps at ff_cold (duty deck), against 0.6 ns in the plan. The slow ramp does not need more, but a full-scale step at ss_hot has only about 0.38 ns to settle. This stays open for the corner work, where the T/H step error is to be run with the real TRK.
+
 **Span spread over corners.** The restoring inverter's delay grows with its input slope, most at ss_cold, so the span runs from 13.2 points at ff_cold to 18.3 at ss_cold (duty deck) against about 1.1 to 1.2 from the capacitor and supply terms alone. The unit was sized so that ff_cold keeps at least 13 points.
 
 ## Track-and-hold
