@@ -30,4 +30,6 @@ XADC VINP VINN VREFP VREFN IBIAS CLK TRIM TRIM TRIM TRIM RST_N D0 D1 D2 D3 D4 VD
 
 * A charge tolerance of 0.1 pC halves the time points of the whole converter. Against the
 * default it moved CLKC edges by 3 ps and held values by 0.1 mV, and left every code the same.
-.options chgtol=1e-13
+* The hold and boost nodes float in DC while the T/H holds, and the operating point diverged
+* at ss_cold. A 1 Tohm shunt on every node gives them a DC path and draws 1 pA a volt.
+.options chgtol=1e-13 rshunt=1e12

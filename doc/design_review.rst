@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by readers who had only the
-specification and the plan. The first review (R1 to R10) changed the plan
-before any circuit was drawn. The second (S1 to S5) came after the plan was
-fixed, and each of its cases was run here on the shortest simulation that could
-show it, or put on the pending list where its part is not built yet.
+The plan was reviewed twice by readers who had only the specification and the
+plan. The first review (R1 to R10) changed the plan before any circuit was
+drawn. The second (S1 to S5) came after the plan was fixed. Each of its cases
+whose part exists was run on the shortest simulation that shows it, and the
+others stand on the pending list with the rule that they set.
 
 Severity says what the fault would have cost: *blocks* means a row of the
 specification could not be met, *risks* means a row could be lost at a corner
@@ -57,8 +57,10 @@ or in a long run, and *schedule* means CI time.
        under 0.2 V at ss_cold.
      - risks offset and gain at codes 0 and 31
      - Load drop at most 0.3 V and tails sized for the lower pair at ss_cold.
-     - offset and decision decks at positions 1, 16 and 31 once at tt and
-       ss_cold outside CI; CI runs the worst position.
+     - offset deck at positions 1, 16 and 31 outside CI, on an earlier
+       sizing: 1.68, 1.68 and 1.69 mV at tt and 1.56 to 1.57 mV at ss_cold.
+       Decision deck at ss_hot: 431, 428 and 425 ps. The spread is within
+       noise, so CI runs position 31 for offset and position 1 for decision.
    * - R6
      - "At the trimmed code" needs the model's trim search, and benches share
        no results.
@@ -108,8 +110,9 @@ or in a long run, and *schedule* means CI time.
        encoder captures it.
      - risks every whole-converter row at the slow corners
      - The SR latch's inputs are gated with CLKC, so it holds through reset.
-     - decision deck at ss_hot and ss_cold after a far sample on the other
-       side.
+     - decision deck after a full-scale sample on the other side, at every
+       corner, held to the project's own row sr_hold_in_reset (Q moved by
+       3.2 mV at ss_hot and 3.3 mV at ss_cold).
    * - S3
      - Encoder slack means nothing without arrival times for T, which may
        change up to 700 ps after the strobe.
@@ -128,4 +131,6 @@ or in a long run, and *schedule* means CI time.
        the NAND's rising edge follows its direct input's falling edge.
      - blocks ENOB
      - clock_gen inverts CLK before the dcc input.
-     - duty bench prints hold_to_strobe_ps at every corner.
+     - duty bench prints hold_to_strobe_ps at every corner, held to the
+       project's own row strobe_after_hold (1177 ps at tt, 1283 ps at
+       ss_hot).

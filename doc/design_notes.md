@@ -44,7 +44,7 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Slow gate turn-on.** The first cut had a 60 um switch, a 20 um top-plate PMOS and its gate discharge driven from TRKB. TRKB's slow edge kept the switch gate pulled down and the floating bottom plate let the boost charge sag, so the switch gate came up 150 to 250 ps after TRK and a full-scale step left 7.9 mV of differential error at tt. The switch is now 100 um, the top-plate PMOS 60 um, and a local inverter off TRK drives the discharge, which leaves 1.41 mV at tt and 3.73 mV at ss_cold (track_hold bench).
 
-**A helper that slowed the turn-on.** An extra NMOS gated by TRK, meant to pull the bottom plate to VIN early, raised the top-plate switch's gate before the switch gate had charged. A two-inverter delay to release the bottom plate was too slow at ss_cold. Both were removed.
+**An early bottom-plate pull that slowed the turn-on.** An extra NMOS gated by TRK, meant to pull the bottom plate to VIN early, raised the top-plate switch's gate before the switch gate had charged. A two-inverter delay to release the bottom plate was too slow at ss_cold. Both were removed.
 
 **Timestep too small at clock breakpoints.** A step limit that divides the clock period lands a rounding error short of a breakpoint, and ngspice stopped. The deck uses limits of 1.9 ps and 9.3 ps, which divide neither.
 
@@ -59,3 +59,22 @@ Each note is a failure met while designing, with its cause and the fix that went
 **Cost of a time point.** One time point of the whole converter costs about 117 ms at tt with gear integration and reltol 1e-4, and 80 % of it is device evaluation (20 ns run of the ramp deck). An output step of 10 ps also capped the internal step at 10 ps. The converter decks now give a maximum step of 100 ps, use the default trapezoidal integration and reltol, and a charge tolerance of 0.1 pC. That halved the time points again. Against the default charge tolerance it moved CLKC edges by 3 ps and held values by 0.1 mV, and every output code stayed the same.
 
 **Duty deck with its real loads.** With the 31 comparators of the bank on CLKC and the track-and-hold on TRK, the duty deck did not finish its 16 codes within 30 minutes at tt. All 31 comparators see the same input in this deck and decide alike, so one comparator instance with m=31 is the same load. That instance raised the clock generator's power by 0.35 mW over one with m=1, which is 30 clock pins of 16 fF at 500 MHz, so the multiplier does reach the load. The deck then also moved to trapezoidal integration with the 0.1 pC charge tolerance and kept its 20 ps step limit, and it runs in 69 s at tt. On the capacitor-loaded version of the deck that change moved span, smallest step and nominal duty by at most 0.07 points against gear integration at reltol 1e-4, and the skew at code 0000 by 5 ps. A 100 ps step limit broke the measurement itself, because the time average of the soft threshold needs points inside every edge.
+
+**Operating point at ss_cold.** The ramp deck's operating point diverged to NaN at ss_cold, through gmin and source stepping, because the hold nodes and the boost capacitors of the track-and-hold have no DC path while it holds. The converter decks now set rshunt to 1 Tohm, which gave a converged operating point at ss_cold and loads each node with 1 pA a volt.
+
+**Reference feeds shrink the thresholds.** The ladder is 889 ohm at tt, and the benches feed it through 10 ohm from each reference, so the thresholds step by 24.45 mV instead of 25 mV and the end thresholds sit 8 mV inside their ideal places. That is a third of an LSB at the ends, within the ramp's code error (ramp deck, tt). The offset and decision decks take their thresholds from the tap voltages, so the feeds do not bias those figures.
+
+## Run time
+
+One time point of the whole converter costs about 120 ms on one core at tt, with about 1,900 PSP transistors and 190 rppd resistors, and the converter options take about 56 time points a nanosecond (20 ns of the ramp deck: 1,112 points in 143 s). The benches' single runs at tt, each on one core of a shared machine, were as follows.
+
+| Bench | One run at tt | Runs in CI |
+|---|---|---|
+| offset | about 12 s a sample | 120 (30 samples at four corners) |
+| decision | 10.6 s | 4 |
+| duty | 69 s | 4 |
+| track_hold | 6.9 to 9.9 min | 4 |
+| ramp | 44.8 min (42.5 CPU-minutes) | 4 |
+| agree | 38.4 min (36.5 CPU-minutes) | 1 |
+
+That is about 270 CPU-minutes, over the 240 that CI aims at, and CI's wall time is set by the longest ramp, because every run takes one core of eight. On a machine with two cores the same runs would take over two hours. The comparator, at 45 transistors with its own reset pulse and clock inverters, is most of the cost, so a leaner comparator or a shared reset pulse is the first step to take before the corner work adds runs.
