@@ -26,8 +26,10 @@ or in a long run, and *schedule* means CI time.
      - blocks ENOB
      - The NMOS gate of each transmission gate is bootstrapped to VIN + VDD
        while tracking, with the PMOS in parallel.
-     - track_hold bench (input-dependent part of the tracking time constant),
-       run at tt and once at the other corners; sine run at tt.
+     - track_hold bench (input-dependent part of the tracking time constant
+       and SNDR of the held samples), run once at each corner with signoff
+       sim outside CI, since it holds no row; sine run of the whole converter
+       at tt in CI.
    * - R2
      - A plain inverter's delay spreads threefold over corners, so code 1111
        at ss_hot removes the reset phase.

@@ -20,11 +20,33 @@ A bootstrapped CMOS track-and-hold holds the input on cap_cmim capacitors. One r
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from one clean-clone run of `.ci/run` on commit 29faefd, on an 8-core machine, which took 2,568 s of wall time. Every figure is from the schematic: no block is drawn yet. The table follows `build/signoff/touvane/spec/table.md` of that run, which `signoff run` writes.
+
+| Row of the specification | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Offset sigma of preamp plus latch at 1.08 V | at most 3 mV | 2.07 mV | ss_hot, 30 samples | met |
+| Decision time at the trimmed code, 12.5 mV | at most 700 ps | | | open, needs the trim search |
+| Trim span over the 16 codes | at least 12 points | 13.19 points | ff_cold | met |
+| Smallest step between adjacent codes | at least 0 points | 0.54 points | ss_hot | met |
+| Duty cycle at code 0000 | 48 to 52 % | 51.67 % | ff_cold | met |
+| Missing codes on the slow ramp | 0 | 0 | every corner | met |
+| Largest code error on the slow ramp | at most 1 LSB | 1 LSB | every corner | met |
+| Power from 1.2 V, ladder in, encoder out | at most 24 mW | 14.82 mW | tt | met |
+| ENOB of the transistors, 128 samples, -1 dBFS | at least 4.3 bits | 4.69 bits | tt | met |
+| Model against transistor SNDR | at most 1.5 dB | | | open, no model yet |
+| ENOB on the model after trim | at least 4.3 bits | | | open, no model yet |
+| DNL yield of 200 model instances | at least 95 % | | | open, no model yet |
+| Encoder bench, reset test and flow rows | | | | open, not built yet |
+| Strobe after the hold edge (project's own) | at least 900 ps | 1122 ps | ff_cold | met |
+| Move of a stored decision in reset (project's own) | at most 120 mV | 4.35 mV | ff_cold | met |
+
+The verdict of that run was SIGNOFF OPEN: every row that failed stands in `signoff/pending`, with the parts of the specification that are not built yet (the model, the trim procedure, the encoder's bench and flow, the drawn slice and the planted faults). The stretch row of 4.6 bits on the model is not measured yet.
+
+The transistor sine run converted a 238.28 MHz tone at 29.99 dB SNDR. With 128 coherent samples at 500 MS/s the tone must sit on an odd bin, and bin 61 is the one nearest 241 MHz. The slow ramp runs 3 LSB beyond each end of the full scale, and at every corner its first code was 0 and its last 31, with no wrap.
 
 ## Use
 
-The converter on a coherent -1 dBFS tone at 238 MHz, at the typical corner, with its 128 output codes and SNDR:
+The converter on a coherent -1 dBFS tone at 238 MHz, at the typical corner, with its 128 output codes and SNDR. It simulates the whole converter in transistors and takes about 40 minutes on one core:
 
     make convert
 
@@ -48,7 +70,7 @@ Both need the tools of this machine's image: ngspice 45 with d_cosim, Icarus Ver
 | VDD, VSS | supply | 1.08 to 1.32 V | analog supply |
 | DVDD | supply | same as VDD | encoder supply |
 
-An input beyond full scale gives code 0 or 31 and never wraps. The ramp bench drives the input 3 LSB beyond each end and prints the first and last codes and a wrap flag.
+An input beyond full scale gives code 0 or 31 and never wraps. The ramp bench drives the input 3 LSB beyond each end and prints the first and last codes and a wrap flag (first_code, last_code and wraps).
 
 ## Layout of the repository
 

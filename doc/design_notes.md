@@ -16,7 +16,7 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Preamplifier tail current.** One 10 um finger of a 10/1 um device carries 112.6 uA where the 5 um reference finger scales to 98.7 uA. The tails therefore use two 5 um fingers, like the reference in preamp_bias.
 
-**Short reset at ss_hot.** The comparator needs CLKC low for about 0.6 ns at ss_hot. At 0.4 ns the last decision wins over a 12.5 mV input, because the local reset pulse starts about 150 ps after CLKC falls and lasts 0.36 ns. Code 1111 leaves 659 ps of reset at ss_hot and 616 ps at ss_cold (duty deck), so every code still works, with little margin. This stays open until the reset path is made faster.
+**Short reset at ss_hot.** The comparator needs CLKC low for about 0.6 ns at ss_hot. At 0.4 ns the last decision wins over a 12.5 mV input, because the local reset pulse starts about 150 ps after CLKC falls and lasts 0.36 ns. Code 1111 leaves 645 ps of reset at ss_hot and 605 ps at ss_cold (duty deck with its real loads), so every code still works, with little margin. This stays open until the reset path is made faster.
 
 ## Duty-cycle correction and clock generator
 
@@ -24,7 +24,7 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Tracking could resume before the strobe.** A track delay started at the rising CLK edge let tracking begin before the strobe at the slow corners. TRK now rises after the NAND output through a starved inverter, so it always follows the strobe.
 
-**Negative skew at code 0000.** The two NAND inputs were loaded unequally, which gave d = -10.7 ps at code 0000 (duty deck, tt). Equal NMOS widths and a dummy PMOS gate on the delayed input fixed it.
+**Negative skew at code 0000.** The two NAND inputs were loaded unequally, which gave d = -10.7 ps at code 0000 (duty deck with capacitor loads, tt). Equal NMOS widths and a dummy PMOS gate on the delayed input fixed it.
 
 **Strobe moved with the code.** The PMOS of the NAND on the delayed side helped the rising edge at low codes only, so the strobe moved by 20 to 40 ps across the codes. It is now 0.5 um wide and only holds CLKO high, with a dummy gate keeping the loads even.
 
@@ -34,11 +34,11 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Uneven steps from bias kick.** The starving gates kicked VBD by about 30 mV every cycle, which made the low-code steps about 35 % short. A local filter on VBD (about 10 kohm of rppd and 2.3 pF of NMOS gate) and a PMOS gate capacitor on the local PMOS bias removed it.
 
-**Nominal duty 52.1 % at tt.** The NMOS-starved and PMOS-starved edges of the direct path took different times. The NMOS current was raised to 280 uA against 240 uA for the PMOS, and the CLKC buffer widths were rebalanced, which gave 51.08 % (duty deck, tt).
+**Nominal duty 52.1 % at tt.** The NMOS-starved and PMOS-starved edges of the direct path took different times. The NMOS current was raised to 280 uA against 240 uA for the PMOS, and the CLKC buffer widths were rebalanced, which gave 51.08 % (duty deck with capacitor loads, tt).
 
 **Short track phase at the slow corners.** TRK rises after the strobe through a starved inverter, so that tracking never starts before the strobe, and the strobe path is six gate stages from the rising CLK edge. With the real track-and-hold on TRK the track phase is 597 ps at tt, 381 ps at ss_hot, 386 ps at ss_cold and 711 ps at ff_cold (duty deck), against 0.6 ns in the plan. The slow ramp does not need more, but a full-scale step at ss_hot has only about 0.38 ns to settle. This stays open for the corner work, where the T/H step error is to be run with the real TRK.
 
-**Span spread over corners.** The restoring inverter's delay grows with its input slope, most at ss_cold, so the span runs from 13.2 points at ff_cold to 18.3 at ss_cold (duty deck) against about 1.1 to 1.2 from the capacitor and supply terms alone. The unit was sized so that ff_cold keeps at least 13 points.
+**Span spread over corners.** The restoring inverter's delay grows with its input slope, most at ss_cold, so the span runs from 13.2 points at ff_cold to 18.5 at ss_cold (duty deck with its real loads, CI run of commit 29faefd) against about 1.1 to 1.2 from the capacitor and supply terms alone. The unit was sized so that ff_cold keeps at least 13 points.
 
 ## Track-and-hold
 
@@ -73,8 +73,8 @@ One time point of the whole converter costs about 120 ms on one core at tt, with
 | offset | about 12 s a sample | 120 (30 samples at four corners) |
 | decision | 10.6 s | 4 |
 | duty | 69 s | 4 |
-| track_hold | 6.9 to 9.9 min | 4 |
+| track_hold | 6.9 to 9.9 min | none, it holds no row and runs with signoff sim |
 | ramp | 44.8 min (42.5 CPU-minutes) | 4 |
 | agree | 38.4 min (36.5 CPU-minutes) | 1 |
 
-That is about 270 CPU-minutes, over the 240 that CI aims at, and CI's wall time is set by the longest ramp, because every run takes one core of eight. On a machine with two cores the same runs would take over two hours. The comparator, at 45 transistors with its own reset pulse and clock inverters, is most of the cost, so a leaner comparator or a shared reset pulse is the first step to take before the corner work adds runs.
+That is about 240 CPU-minutes, the whole of what CI aims at. The clean-clone run of commit 29faefd took 2,568 s of wall time on 8 cores, and CI's wall time is set by the longest ramp, because every run takes one core of eight. On a machine with two cores the same runs would take over two hours. The comparator, at 45 transistors with its own reset pulse and clock inverters, is most of the cost, so a leaner comparator or a shared reset pulse is the first step to take before the corner work adds runs.
