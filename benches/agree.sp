@@ -3,11 +3,12 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/clock_gen.spice
-.include $ROOT/cells/preamp_bank.spice
-.include $ROOT/cells/comparator_bank.spice
+.include $ROOT/cells/slice_bank.spice
 .include $ROOT/cells/adc.spice
 .include $ROOT/benches/converter_fixture.spice
-.model encoder_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/encoder.vvp"]
+* The register output follows CLKD by a clock-to-output delay. The default of 1 ns would move
+* every code one sample late against the reader.
+.model encoder_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/encoder.vvp"] delay=10p
 
 * coherent tone, bin 61 of 128 at 500 MS/s, -1 dBFS
 .param samples=128

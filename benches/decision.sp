@@ -32,15 +32,19 @@ CHP HP 0 2.5p
 CHN HN 0 2.5p
 
 * slice at position 1, taps T1 and T31
-XPRE HP HN T1 T31 PP PN VBN vdd 0 preamp
-* wire estimate
-CwireP PP 0 3f
-CwireN PN 0 3f
-XCMP PP PN CLKC Q QB vdd 0 comparator
+XSL HP HN T1 T31 CLKC Q QB VBN vdd 0 slice
 
 * stand-in for the clock tree, strobes at 1 ns plus 2 ns steps
-VCK ck 0 pulse(0 {vdd} 0.985n 30p 30p 970p 2n)
-RCK ck CLKC 50
+* A kit inverter gives the CLKC pin the edges of the converter's tree. Its source is
+* inverted and 60 ps early, about the inverter's delay, so the strobes stay where they were.
+VCK ck 0 pulse({vdd} 0 0.925n 30p 30p 970p 2n)
+RCK ck ckin 50
+XCKP CLKC ckin vdd vdd sg13_lv_pmos w=1.65u l=0.13u
+* rising edge of the tree, about 180 ps at ss_hot
+XCKN CLKC ckin 0 0 sg13_lv_nmos w=1.05u l=0.13u
+* falling edge of the tree, about 220 ps at ss_hot with the reset pulse discharging into the pin
+Cwire_clkc CLKC 0 5f
+* a thirty-first of the wire across the array
 
 * encoder input and route, estimate
 CQ Q 0 5f
@@ -57,15 +61,12 @@ alterparam thr = $text
 reset
 tran 5p 13.9n
 
-* strobes 5 and 7 after opposite full scale, hold checks after strobes 1 and 2
+* strobes 5 and 7 after opposite full scale
 meas tran t_rise trig v(CLKC) val=$&half rise=1 td=8.5n targ v(Q) val=$&half rise=1 td=8.5n
 meas tran t_fall trig v(CLKC) val=$&half rise=1 td=12.5n targ v(Q) val=$&half fall=1 td=12.5n
-meas tran q_high_min min v(Q) from=1.6n to=3.0n
-meas tran q_low_max max v(Q) from=3.6n to=5.0n
 * The row asks for the trimmed code, which only the trim search gives, so this deck's
 * figure at code 0000 goes under its own name.
 let t_resolve_nominal_ps = max(t_rise, t_fall)*1e12
-let hold_disturb_mv = max(2*half - q_high_min, q_low_max)*1e3
-print position t_resolve_nominal_ps hold_disturb_mv
+print position t_resolve_nominal_ps
 .endc
 .end

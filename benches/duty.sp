@@ -12,7 +12,6 @@ VDDB vddb 0 {vdd}
 IB 0 ibias 50u
 RB ibias 0 1meg
 XB ibias vbn vbd vddb 0 preamp_bias
-* VBN stays unloaded: the preamp tails do not bear on the clock
 
 * sample clock, 500 MHz, 50 % at VDD/2, 30 ps edges from 50 ohm
 VCLK clks 0 PULSE(0 {vdd} 0.5n 30p 30p 0.97n 2n)
@@ -26,12 +25,13 @@ VT3 trim3 0 {vdd*floor(code/8)}
 
 XCG clk trim0 trim1 trim2 trim3 vbd trk trkb clkc clkd vddc 0 clock_gen
 
-* real loads: 31 comparators on CLKC, the track-and-hold on TRK and TRKB
-* Every comparator sees the same small input at the preamp output level, so all 31 decide
-* alike and one instance with m=31 is the same load as the bank at a thirty-first of the cost.
-VINC inc 0 {vdd - 0.26}
-VIND ind 0 {vdd - 0.28}
-XLOAD inc ind clkc q qb vddb 0 comparator m=31
+* real loads: 31 slices on CLKC, the track-and-hold on TRK and TRKB
+* Every slice sees the same input 10 mV above its threshold, so all 31 decide alike and one
+* instance with m=31 is the same load as the bank at a thirty-first of the cost.
+VINC inc 0 {vcm + 0.005}
+VIND ind 0 {vcm - 0.005}
+VREFC refc 0 {vcm}
+XLOAD inc ind refc refc clkc q qb vbn vddb 0 slice m=31
 CQ q 0 310f
 CQB qb 0 62f
 * encoder inputs and route of the 31 outputs, as in the bank

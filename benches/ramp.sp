@@ -1,19 +1,20 @@
 * ramp
 
 .include $ROOT/cells/clock_gen.spice
-.include $ROOT/cells/preamp_bank.spice
-.include $ROOT/cells/comparator_bank.spice
+.include $ROOT/cells/slice_bank.spice
 .include $ROOT/cells/adc.spice
 .include $ROOT/benches/converter_fixture.spice
-.model encoder_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/encoder.vvp"]
+* The register output follows CLKD by a clock-to-output delay. The default of 1 ns would move
+* every code one sample late against the reader.
+.model encoder_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/encoder.vvp"] delay=10p
 
-.param samples=152
+.param samples=140
 .param start=4
-.param span=0.95
+.param span=0.875
 .param stop={(samples + start + 3) * period}
 
-* differential ramp, 3 LSB beyond full scale at each end
-* It starts at the first counted hold edge and crosses 38 LSB in 152 samples, 4 a code.
+* differential ramp, 1.5 LSB beyond full scale at each end
+* It starts at the first counted hold edge and crosses 35 LSB in 140 samples, 4 a code.
 VINP INPSRC 0 pwl(0 {vcm - span/4} {start * period} {vcm - span/4} {(start + samples) * period} {vcm + span/4} {stop} {vcm + span/4})
 VINN INNSRC 0 pwl(0 {vcm + span/4} {start * period} {vcm + span/4} {(start + samples) * period} {vcm - span/4} {stop} {vcm - span/4})
 

@@ -8,11 +8,9 @@ XLADDER VREFP VREFN R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R
 XBIAS IBIAS VBN VBD VDD VSS preamp_bias
 
 * slices
-XPRE HP HN R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21 R22 R23 R24 R25 R26 R27 R28 R29 R30 R31
-+ P1 N1 P2 N2 P3 N3 P4 N4 P5 N5 P6 N6 P7 N7 P8 N8 P9 N9 P10 N10 P11 N11 P12 N12 P13 N13 P14 N14 P15 N15 P16 N16 P17 N17 P18 N18 P19 N19 P20 N20 P21 N21 P22 N22 P23 N23 P24 N24 P25 N25 P26 N26 P27 N27 P28 N28 P29 N29 P30 N30 P31 N31
-+ VBN VDD VSS preamp_bank
-XCMP P1 N1 P2 N2 P3 N3 P4 N4 P5 N5 P6 N6 P7 N7 P8 N8 P9 N9 P10 N10 P11 N11 P12 N12 P13 N13 P14 N14 P15 N15 P16 N16 P17 N17 P18 N18 P19 N19 P20 N20 P21 N21 P22 N22 P23 N23 P24 N24 P25 N25 P26 N26 P27 N27 P28 N28 P29 N29 P30 N30 P31 N31
-+ CLKC Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 VDD VSS comparator_bank
+XSLICES HP HN R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21 R22 R23 R24 R25 R26 R27 R28 R29 R30 R31
++ CLKC Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31
++ VBN VDD VSS slice_bank
 
 * clocks
 XCLOCK CLK TRIM0 TRIM1 TRIM2 TRIM3 VBD TRK TRKB CLKC CLKD VDD VSS clock_gen

@@ -2,39 +2,41 @@
 
 .subckt ladder VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VSS
 
-* 32 equal segments, about 25 ohm each, 0.5 mA from 0.4 V
-* wide bars keep the tap impedance low against comparator kickback
-XR1 T1 VREFN VSS rppd w=10u l=0.8u b=0
-XR2 T2 T1 VSS rppd w=10u l=0.8u b=0
-XR3 T3 T2 VSS rppd w=10u l=0.8u b=0
-XR4 T4 T3 VSS rppd w=10u l=0.8u b=0
-XR5 T5 T4 VSS rppd w=10u l=0.8u b=0
-XR6 T6 T5 VSS rppd w=10u l=0.8u b=0
-XR7 T7 T6 VSS rppd w=10u l=0.8u b=0
-XR8 T8 T7 VSS rppd w=10u l=0.8u b=0
-XR9 T9 T8 VSS rppd w=10u l=0.8u b=0
-XR10 T10 T9 VSS rppd w=10u l=0.8u b=0
-XR11 T11 T10 VSS rppd w=10u l=0.8u b=0
-XR12 T12 T11 VSS rppd w=10u l=0.8u b=0
-XR13 T13 T12 VSS rppd w=10u l=0.8u b=0
-XR14 T14 T13 VSS rppd w=10u l=0.8u b=0
-XR15 T15 T14 VSS rppd w=10u l=0.8u b=0
-XR16 T16 T15 VSS rppd w=10u l=0.8u b=0
-XR17 T17 T16 VSS rppd w=10u l=0.8u b=0
-XR18 T18 T17 VSS rppd w=10u l=0.8u b=0
-XR19 T19 T18 VSS rppd w=10u l=0.8u b=0
-XR20 T20 T19 VSS rppd w=10u l=0.8u b=0
-XR21 T21 T20 VSS rppd w=10u l=0.8u b=0
-XR22 T22 T21 VSS rppd w=10u l=0.8u b=0
-XR23 T23 T22 VSS rppd w=10u l=0.8u b=0
-XR24 T24 T23 VSS rppd w=10u l=0.8u b=0
-XR25 T25 T24 VSS rppd w=10u l=0.8u b=0
-XR26 T26 T25 VSS rppd w=10u l=0.8u b=0
-XR27 T27 T26 VSS rppd w=10u l=0.8u b=0
-XR28 T28 T27 VSS rppd w=10u l=0.8u b=0
-XR29 T29 T28 VSS rppd w=10u l=0.8u b=0
-XR30 T30 T29 VSS rppd w=10u l=0.8u b=0
-XR31 T31 T30 VSS rppd w=10u l=0.8u b=0
-XR32 VREFP T31 VSS rppd w=10u l=0.8u b=0
+* 32 equal segments, about 110 ohm each, 0.11 mA from 0.4 V
+* The 10 ohm reference feeds drop a share of 20 ohm in the whole ladder, so a 3.5 kohm ladder
+* keeps the end thresholds within 2.4 mV of their places. The middle tap is then about 0.9 kohm,
+* which settles a preamp kick in about 0.3 ns, well inside the 1.1 ns before the strobe.
+XR1 T1 VREFN VSS rppd w=5u l=1.6u b=0
+XR2 T2 T1 VSS rppd w=5u l=1.6u b=0
+XR3 T3 T2 VSS rppd w=5u l=1.6u b=0
+XR4 T4 T3 VSS rppd w=5u l=1.6u b=0
+XR5 T5 T4 VSS rppd w=5u l=1.6u b=0
+XR6 T6 T5 VSS rppd w=5u l=1.6u b=0
+XR7 T7 T6 VSS rppd w=5u l=1.6u b=0
+XR8 T8 T7 VSS rppd w=5u l=1.6u b=0
+XR9 T9 T8 VSS rppd w=5u l=1.6u b=0
+XR10 T10 T9 VSS rppd w=5u l=1.6u b=0
+XR11 T11 T10 VSS rppd w=5u l=1.6u b=0
+XR12 T12 T11 VSS rppd w=5u l=1.6u b=0
+XR13 T13 T12 VSS rppd w=5u l=1.6u b=0
+XR14 T14 T13 VSS rppd w=5u l=1.6u b=0
+XR15 T15 T14 VSS rppd w=5u l=1.6u b=0
+XR16 T16 T15 VSS rppd w=5u l=1.6u b=0
+XR17 T17 T16 VSS rppd w=5u l=1.6u b=0
+XR18 T18 T17 VSS rppd w=5u l=1.6u b=0
+XR19 T19 T18 VSS rppd w=5u l=1.6u b=0
+XR20 T20 T19 VSS rppd w=5u l=1.6u b=0
+XR21 T21 T20 VSS rppd w=5u l=1.6u b=0
+XR22 T22 T21 VSS rppd w=5u l=1.6u b=0
+XR23 T23 T22 VSS rppd w=5u l=1.6u b=0
+XR24 T24 T23 VSS rppd w=5u l=1.6u b=0
+XR25 T25 T24 VSS rppd w=5u l=1.6u b=0
+XR26 T26 T25 VSS rppd w=5u l=1.6u b=0
+XR27 T27 T26 VSS rppd w=5u l=1.6u b=0
+XR28 T28 T27 VSS rppd w=5u l=1.6u b=0
+XR29 T29 T28 VSS rppd w=5u l=1.6u b=0
+XR30 T30 T29 VSS rppd w=5u l=1.6u b=0
+XR31 T31 T30 VSS rppd w=5u l=1.6u b=0
+XR32 VREFP T31 VSS rppd w=5u l=1.6u b=0
 
 .ends ladder

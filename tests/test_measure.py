@@ -7,6 +7,7 @@ import pytest
 from touvane.measure import (
     MeasurementError,
     average_power_mw,
+    coherent_amplitude,
     coherent_sndr_db,
     enob_bits,
     ideal_code,
@@ -14,6 +15,7 @@ from touvane.measure import (
     missing_codes,
     ramp_dnl,
     read_columns,
+    transition_input,
     wraps,
 )
 
@@ -148,3 +150,37 @@ def test_read_columns_refuses_missing_and_garbled_records(tmp_path):
         read_columns(CASES / "garbled_record.txt", 2)
     with pytest.raises(MeasurementError, match="columns"):
         read_columns(CASES / "short_record.txt", 9)
+
+
+def test_coherent_amplitude_of_a_known_tone():
+    phase = 2 * np.pi * 61 * np.arange(128) / 128
+    codes = 15.5 + 12.6 * np.sin(phase + 0.4)
+    assert coherent_amplitude(codes, 61) == pytest.approx(12.6, rel=1e-9)
+
+
+def test_coherent_amplitude_ignores_a_tone_in_another_bin():
+    phase = 2 * np.pi * np.arange(128) / 128
+    codes = 16 + 8.0 * np.cos(61 * phase) + 4.0 * np.cos(3 * phase)
+    assert coherent_amplitude(codes, 61) == pytest.approx(8.0, rel=1e-9)
+    assert coherent_amplitude(codes, 3) == pytest.approx(4.0, rel=1e-9)
+
+
+def test_coherent_amplitude_rejects_a_bin_outside_the_record():
+    with pytest.raises(MeasurementError, match="signal bin"):
+        coherent_amplitude(np.zeros(128), 64)
+
+
+def test_transition_input_finds_the_step():
+    inputs = np.linspace(-0.01, 0.01, 9)
+    codes = np.array([15, 15, 15, 15, 16, 16, 16, 16, 16])
+    assert transition_input(inputs, codes, 16) == pytest.approx(-0.00125)
+
+
+def test_transition_input_of_a_ramp_that_never_reaches_the_code_fails():
+    with pytest.raises(MeasurementError, match="does not cross"):
+        transition_input([0.0, 0.1, 0.2], [3, 4, 5], 31)
+
+
+def test_transition_input_of_a_falling_ramp_fails():
+    with pytest.raises(MeasurementError, match="do not rise"):
+        transition_input([0.2, 0.1, 0.0], [3, 4, 5], 4)

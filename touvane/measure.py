@@ -48,6 +48,22 @@ def coherent_sndr_db(values, signal_bin):
     return 10 * math.log10(signal / rest)
 
 
+def coherent_amplitude(values, signal_bin):
+    """Amplitude of the tone in a coherent record, by a least-squares fit of its known frequency.
+
+    With the frequency known exactly, the fit of offset, cosine and sine is linear, and its
+    amplitude is the one a four-parameter fit converges to.
+    """
+    samples = _finite_vector(values, "samples", 8)
+    count = samples.size
+    if int(signal_bin) != signal_bin or not 0 < signal_bin < count // 2:
+        raise MeasurementError(f"signal bin {signal_bin} is not inside 1..{count // 2 - 1}")
+    phase = 2 * np.pi * signal_bin * np.arange(count) / count
+    basis = np.column_stack((np.ones(count), np.cos(phase), np.sin(phase)))
+    (_, cosine, sine), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(math.hypot(cosine, sine))
+
+
 def enob_bits(sndr_db):
     return (sndr_db - 1.76) / 6.02
 
@@ -80,6 +96,24 @@ def max_code_error(vin_diff, codes):
     errors = np.abs(measured - ideal_code(vin))
     worst = int(np.argmax(errors))
     return int(errors[worst]), float(vin[worst])
+
+
+def transition_input(vin_diff, codes, code):
+    """Input at which the output first steps from below code to code or above, in volts.
+
+    The input is taken halfway between the last sample below and the first at or above.
+    """
+    vin = _finite_vector(vin_diff, "inputs", 2)
+    measured = _codes(codes)
+    if vin.size != measured.size:
+        raise MeasurementError(f"{vin.size} inputs against {measured.size} codes")
+    if np.any(np.diff(vin) <= 0):
+        raise MeasurementError("the inputs do not rise")
+    above = np.nonzero(measured >= code)[0]
+    if above.size == 0 or above[0] == 0:
+        raise MeasurementError(f"the ramp does not cross into code {code}")
+    first = above[0]
+    return float((vin[first - 1] + vin[first]) / 2)
 
 
 def wraps(vin_diff, codes):

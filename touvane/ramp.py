@@ -6,7 +6,8 @@ import numpy as np
 
 from touvane.bench import report
 from touvane.converter import sampled_codes
-from touvane.measure import average_power_mw, max_code_error, missing_codes, read_columns, wraps
+from touvane.measure import (CODES, average_power_mw, max_code_error, missing_codes, read_columns,
+                             transition_input, wraps)
 
 PERIOD = 2e-9
 START = 4
@@ -28,6 +29,11 @@ def figures(record, vdd):
     stop = start + PERIOD * np.floor((time[-1] - start) / PERIOD)
     power = average_power_mw(time, -(supply + reference), vdd, start, stop) + vdd * IBIAS * 1e3
 
+    # end and middle transitions, ideally at -375, 0 and +375 mV
+    first = transition_input(inputs, codes, 1)
+    middle = transition_input(inputs, codes, CODES // 2)
+    last = transition_input(inputs, codes, CODES - 1)
+
     return {
         "missing_codes": len(missing_codes(codes)),
         "max_code_error": error,
@@ -37,6 +43,9 @@ def figures(record, vdd):
         "samples": len(codes),
         "first_code": int(codes[0]),
         "last_code": int(codes[-1]),
+        "first_transition_mv": first * 1e3,
+        "middle_transition_mv": middle * 1e3,
+        "last_transition_mv": last * 1e3,
     }
 
 

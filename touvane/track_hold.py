@@ -15,10 +15,11 @@ STEP_DELAY = 6.7025e-9
 STEP_V = 0.01
 SETTLED_AFTER = 1.0e-9
 
-# clocked record: 2 ns period, hold edge k at 2 ns + k T
+# clocked record: 2 ns period, hold edge k near 2 ns + k T from clock_gen
+# Tracking resumes about 1.2 ns after the hold edge at tt, so the held value is read at 1 ns.
 PERIOD = 2e-9
 FIRST_HOLD = 2e-9
-READ_DELAY = 1.3e-9
+READ_DELAY = 1.0e-9
 PEDESTAL_SAMPLES = {0.6: 2, 0.8: 5, 1.0: 8}
 STEP_SAMPLE = 9
 SETTLED_SAMPLE = 11
@@ -93,9 +94,10 @@ def clocked_figures(folder, vdd):
     stop = start + TONE_SAMPLES * PERIOD
     figures["power_mw"] = average_power_mw(time, -supply, vdd, start, stop)
 
-    # clock pin load, as the charge of one rising edge over VDD
-    rise = FIRST_HOLD + (TONE_FIRST + 1) * PERIOD - 0.6e-9
-    window = (time > rise - 0.1e-9) & (time < rise + 0.5e-9)
+    # clock pin load, as the charge of one track-start edge over VDD
+    # Tracking starts 0.65 to 0.85 ns before the hold edge over the corners.
+    hold = FIRST_HOLD + (TONE_FIRST + 1) * PERIOD
+    window = (time > hold - 1.0e-9) & (time < hold - 0.2e-9)
     for name, current in (("trk_cap_ff", trk), ("trkb_cap_ff", trkb)):
         charge = np.trapezoid(current[window], time[window])
         figures[name] = 1e15 * abs(charge) / vdd

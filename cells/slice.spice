@@ -1,10 +1,36 @@
-* comparator
+* slice
 
-.subckt comparator INP INN CLKC Q QB VDD VSS
+.subckt slice INP INN REFP REFN CLKC Q QB VBN VDD VSS
 
-* local clock, minimum inverters to keep the CLKC pin light
-XI1N CLKB CLKC VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XI1P CLKB CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u
+* preamp pair one, INP against REFP
+* 20 um2 per device for the offset budget, W/L of 80 for gm/Id near 15
+XM1 PN INP S1 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+XM2 PP REFP S1 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+* 100 uA tail
+* Fingers of 5 um match the reference in preamp_bias. One 10 um finger carries about 12 % more.
+XT1 S1 VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=2
+
+* preamp pair two, INN against REFN
+XM3 PP INN S2 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+XM4 PN REFN S2 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+XT2 S2 VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=2
+
+* Miller neutralisation, a dummy on the opposite output
+* The hold node floats while the preamp output still settles, and the drain overlap of XM1
+* and XM3 carried a share of the previous sample back onto it. Each dummy has both ends on
+* the output that moves the other way, and 24 um of it cancels the overlap of a 40 um device
+* over the four corners (0.3 % at tt, 3 % at ss_hot).
+XNM1 PP INP PP VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XNM3 PN INN PN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+
+* preamp loads, 10 squares for a drop under 0.3 V at ss_hot
+XRP VDD PP VSS rppd w=2u l=20u b=0
+XRN VDD PN VSS rppd w=2u l=20u b=0
+
+* local clock
+* CLKB turns the pulse's holding PMOS off, so it is sized for a fast edge rather than a light pin.
+XI1N CLKB CLKC VSS VSS sg13_lv_nmos w=1u l=0.13u
+XI1P CLKB CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u
 XI2N CLKD CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI2P CLKD CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u
 
@@ -16,10 +42,11 @@ XI3P E1 CLKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XI4N E2 E1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI4P E2 E1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* reset pulse, low from CLKB rising until E2 falls
-XPN1 PW CLKB PG VSS sg13_lv_nmos w=1u l=0.13u
-XPN2 PG E2 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPP1 PW CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u
+* reset pulse, low from CLKC falling until E2 falls
+* PW discharges into CLKC itself through XPN2, so the reset starts with the clock edge
+* and not two gates later. The weak XPP1 only holds PW high in evaluation.
+XPN2 PW E2 CLKC VSS sg13_lv_nmos w=2u l=0.13u
+XPP1 PW CLKB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XPP2 PW E2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * strong reset beside the loads
@@ -29,10 +56,10 @@ XA1 XP PW VDD VDD sg13_lv_pmos w=2u l=0.13u
 XA2 XM PW VDD VDD sg13_lv_pmos w=2u l=0.13u
 XEQ XP PW XM VDD sg13_lv_pmos w=2u l=0.13u
 
-* input pair, 5.6 um2 each for about 2.3 mV of pair offset
+* comparator input pair, 5.6 um2 each for about 2.3 mV of pair offset
 * Larger devices would load the preamp beyond its 0.3 ns time constant.
-XM1 IM INP TAIL VSS sg13_lv_nmos w=14u l=0.4u ng=2
-XM2 IP INN TAIL VSS sg13_lv_nmos w=14u l=0.4u ng=2
+XMC1 IM PP TAIL VSS sg13_lv_nmos w=14u l=0.4u ng=2
+XMC2 IP PN TAIL VSS sg13_lv_nmos w=14u l=0.4u ng=2
 
 * tail, about 80 uA at tt, on from the end of the pulse until the strobe
 * The resistor sets the current and halves its spread over corners against a switch alone.
@@ -85,12 +112,4 @@ XRN1 QB Q H2 VSS sg13_lv_nmos w=2u l=0.13u
 XRN2 H2 RB VSS VSS sg13_lv_nmos w=2u l=0.13u
 XRP1 QB RB VDD VDD sg13_lv_pmos w=2u l=0.13u
 XRP2 QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u
-
-* wire estimate
-Cwire1 XP VSS 2f
-Cwire2 XM VSS 2f
-Cwire3 IP VSS 2f
-Cwire4 IM VSS 2f
-Cwire5 CLKD VSS 2f
-Cwire6 PW VSS 2f
-.ends comparator
+.ends slice
