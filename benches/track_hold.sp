@@ -75,127 +75,127 @@ XGATESN HN drain vbn T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 
 
 .subckt preamp_gates IN DRAIN VBN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VSS
 XA1 DRAIN IN S1 VSS sg13_lv_nmos w=40u l=0.5u
-XN1 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN1 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB1 DRAIN T1 S1 VSS sg13_lv_nmos w=40u l=0.5u
 XT1 S1 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA2 DRAIN IN S2 VSS sg13_lv_nmos w=40u l=0.5u
-XN2 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN2 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB2 DRAIN T2 S2 VSS sg13_lv_nmos w=40u l=0.5u
 XT2 S2 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA3 DRAIN IN S3 VSS sg13_lv_nmos w=40u l=0.5u
-XN3 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN3 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB3 DRAIN T3 S3 VSS sg13_lv_nmos w=40u l=0.5u
 XT3 S3 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA4 DRAIN IN S4 VSS sg13_lv_nmos w=40u l=0.5u
-XN4 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN4 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB4 DRAIN T4 S4 VSS sg13_lv_nmos w=40u l=0.5u
 XT4 S4 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA5 DRAIN IN S5 VSS sg13_lv_nmos w=40u l=0.5u
-XN5 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN5 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB5 DRAIN T5 S5 VSS sg13_lv_nmos w=40u l=0.5u
 XT5 S5 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA6 DRAIN IN S6 VSS sg13_lv_nmos w=40u l=0.5u
-XN6 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN6 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB6 DRAIN T6 S6 VSS sg13_lv_nmos w=40u l=0.5u
 XT6 S6 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA7 DRAIN IN S7 VSS sg13_lv_nmos w=40u l=0.5u
-XN7 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN7 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB7 DRAIN T7 S7 VSS sg13_lv_nmos w=40u l=0.5u
 XT7 S7 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA8 DRAIN IN S8 VSS sg13_lv_nmos w=40u l=0.5u
-XN8 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN8 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB8 DRAIN T8 S8 VSS sg13_lv_nmos w=40u l=0.5u
 XT8 S8 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA9 DRAIN IN S9 VSS sg13_lv_nmos w=40u l=0.5u
-XN9 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN9 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB9 DRAIN T9 S9 VSS sg13_lv_nmos w=40u l=0.5u
 XT9 S9 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA10 DRAIN IN S10 VSS sg13_lv_nmos w=40u l=0.5u
-XN10 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN10 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB10 DRAIN T10 S10 VSS sg13_lv_nmos w=40u l=0.5u
 XT10 S10 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA11 DRAIN IN S11 VSS sg13_lv_nmos w=40u l=0.5u
-XN11 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN11 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB11 DRAIN T11 S11 VSS sg13_lv_nmos w=40u l=0.5u
 XT11 S11 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA12 DRAIN IN S12 VSS sg13_lv_nmos w=40u l=0.5u
-XN12 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN12 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB12 DRAIN T12 S12 VSS sg13_lv_nmos w=40u l=0.5u
 XT12 S12 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA13 DRAIN IN S13 VSS sg13_lv_nmos w=40u l=0.5u
-XN13 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN13 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB13 DRAIN T13 S13 VSS sg13_lv_nmos w=40u l=0.5u
 XT13 S13 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA14 DRAIN IN S14 VSS sg13_lv_nmos w=40u l=0.5u
-XN14 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN14 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB14 DRAIN T14 S14 VSS sg13_lv_nmos w=40u l=0.5u
 XT14 S14 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA15 DRAIN IN S15 VSS sg13_lv_nmos w=40u l=0.5u
-XN15 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN15 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB15 DRAIN T15 S15 VSS sg13_lv_nmos w=40u l=0.5u
 XT15 S15 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA16 DRAIN IN S16 VSS sg13_lv_nmos w=40u l=0.5u
-XN16 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN16 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB16 DRAIN T16 S16 VSS sg13_lv_nmos w=40u l=0.5u
 XT16 S16 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA17 DRAIN IN S17 VSS sg13_lv_nmos w=40u l=0.5u
-XN17 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN17 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB17 DRAIN T17 S17 VSS sg13_lv_nmos w=40u l=0.5u
 XT17 S17 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA18 DRAIN IN S18 VSS sg13_lv_nmos w=40u l=0.5u
-XN18 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN18 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB18 DRAIN T18 S18 VSS sg13_lv_nmos w=40u l=0.5u
 XT18 S18 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA19 DRAIN IN S19 VSS sg13_lv_nmos w=40u l=0.5u
-XN19 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN19 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB19 DRAIN T19 S19 VSS sg13_lv_nmos w=40u l=0.5u
 XT19 S19 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA20 DRAIN IN S20 VSS sg13_lv_nmos w=40u l=0.5u
-XN20 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN20 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB20 DRAIN T20 S20 VSS sg13_lv_nmos w=40u l=0.5u
 XT20 S20 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA21 DRAIN IN S21 VSS sg13_lv_nmos w=40u l=0.5u
-XN21 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN21 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB21 DRAIN T21 S21 VSS sg13_lv_nmos w=40u l=0.5u
 XT21 S21 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA22 DRAIN IN S22 VSS sg13_lv_nmos w=40u l=0.5u
-XN22 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN22 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB22 DRAIN T22 S22 VSS sg13_lv_nmos w=40u l=0.5u
 XT22 S22 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA23 DRAIN IN S23 VSS sg13_lv_nmos w=40u l=0.5u
-XN23 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN23 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB23 DRAIN T23 S23 VSS sg13_lv_nmos w=40u l=0.5u
 XT23 S23 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA24 DRAIN IN S24 VSS sg13_lv_nmos w=40u l=0.5u
-XN24 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN24 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB24 DRAIN T24 S24 VSS sg13_lv_nmos w=40u l=0.5u
 XT24 S24 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA25 DRAIN IN S25 VSS sg13_lv_nmos w=40u l=0.5u
-XN25 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN25 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB25 DRAIN T25 S25 VSS sg13_lv_nmos w=40u l=0.5u
 XT25 S25 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA26 DRAIN IN S26 VSS sg13_lv_nmos w=40u l=0.5u
-XN26 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN26 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB26 DRAIN T26 S26 VSS sg13_lv_nmos w=40u l=0.5u
 XT26 S26 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA27 DRAIN IN S27 VSS sg13_lv_nmos w=40u l=0.5u
-XN27 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN27 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB27 DRAIN T27 S27 VSS sg13_lv_nmos w=40u l=0.5u
 XT27 S27 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA28 DRAIN IN S28 VSS sg13_lv_nmos w=40u l=0.5u
-XN28 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN28 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB28 DRAIN T28 S28 VSS sg13_lv_nmos w=40u l=0.5u
 XT28 S28 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA29 DRAIN IN S29 VSS sg13_lv_nmos w=40u l=0.5u
-XN29 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN29 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB29 DRAIN T29 S29 VSS sg13_lv_nmos w=40u l=0.5u
 XT29 S29 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA30 DRAIN IN S30 VSS sg13_lv_nmos w=40u l=0.5u
-XN30 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN30 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB30 DRAIN T30 S30 VSS sg13_lv_nmos w=40u l=0.5u
 XT30 S30 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 XA31 DRAIN IN S31 VSS sg13_lv_nmos w=40u l=0.5u
-XN31 DRAIN IN DRAIN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+XN31 DRAIN IN DRAIN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XB31 DRAIN T31 S31 VSS sg13_lv_nmos w=40u l=0.5u
 XT31 S31 VBN VSS VSS sg13_lv_nmos w=10u l=1u
 .ends preamp_gates

@@ -18,10 +18,11 @@ XT2 S2 VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=2
 * Miller neutralisation, a dummy on the opposite output
 * The hold node floats while the preamp output still settles, and the drain overlap of XM1
 * and XM3 carried a share of the previous sample back onto it. Each dummy has both ends on
-* the output that moves the other way, and 24 um of it cancels the overlap of a 40 um device
-* over the four corners (0.3 % at tt, 3 % at ss_hot).
-XNM1 PP INP PP VSS sg13_lv_nmos w=24u l=0.5u ng=2
-XNM3 PN INN PN VSS sg13_lv_nmos w=24u l=0.5u ng=2
+* the output that moves the other way. Its 30 um are more than the 20 um whose overlap equals
+* the input device's, because the drawn outputs settle slower at ss_hot; the held share then
+* stays within 3 % at every corner and slightly negative at tt (front_end bench).
+XNM1 PP INP PP VSS sg13_lv_nmos w=30u l=0.5u ng=3
+XNM3 PN INN PN VSS sg13_lv_nmos w=30u l=0.5u ng=3
 
 * preamp loads, 10 squares for a drop under 0.3 V at ss_hot
 XRP VDD PP VSS rppd w=2u l=20u b=0
@@ -35,8 +36,8 @@ XI2N CLKD CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI2P CLKD CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * reset pulse timing
-* The weak pull-up of XI3P sets how long the strong reset stays on, about 0.22 ns at tt
-* and 0.36 ns at ss_hot.
+* The weak pull-up of XI3P sets how long the strong reset stays on, about 0.3 ns at tt
+* and 0.46 ns at ss_hot with the converter's CLKC edges.
 XI3N E1 CLKD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI3P E1 CLKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XI4N E2 E1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u

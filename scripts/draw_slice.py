@@ -332,9 +332,9 @@ tail_one = nmos("XT1", "10u", "1u", ng=2)
 tail_one.place(NEUTRAL_X[0] - tail_one.width // 2, TAILS)
 tail_two = nmos("XT2", "10u", "1u", ng=2)
 tail_two.place(NEUTRAL_X[1] - tail_two.width // 2, TAILS)
-neutral_three = nmos("XNM3", "24u", "0.5u", ng=2)
+neutral_three = nmos("XNM3", "30u", "0.5u", ng=3)
 neutral_three.place(NEUTRAL_X[0] - neutral_three.width // 2, TAILS + 6600)
-neutral_one = nmos("XNM1", "24u", "0.5u", ng=2)
+neutral_one = nmos("XNM1", "30u", "0.5u", ng=3)
 neutral_one.place(NEUTRAL_X[1] - neutral_one.width // 2, TAILS + 6600)
 load_pn = resistor("XRN", "2u", "20u").place(XC - 3500, TAILS)
 load_pp = resistor("XRP", "2u", "20u").place(XC + 1500, TAILS)
@@ -355,15 +355,15 @@ for device, tap_device, source_x, input_y, output_x, right in (
     via(2, source_x, JOG)
     wire(2, (source_x, JOG), (device.s(1), JOG), (device.s(1), device.y + 1000))
     via(1, device.s(1), device.y + 1000)
-    # Miller dummy gate from the input's track, its three strips to the output column
+    # Miller dummy gate from the input's track, its four strips to the output column
     x, y = neutral.gate("bottom")
     stack(x, y, 1, 3)
     via(2, x, input_y)
     wire(3, (x, input_y), (x, y))
     bar = neutral.top + 300
-    for i in range(3):
+    for i in range(4):
         neutral.strap(i, bar)
-    wire(1, (neutral.s(0), bar), (neutral.s(2), bar))
+    wire(1, (neutral.s(0), bar), (neutral.s(3), bar))
     via(1, neutral.s(1), bar)
     wire(2, (neutral.s(1), bar), (output_x, bar))
     via(2, output_x, bar)
