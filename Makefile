@@ -64,7 +64,7 @@ convert: rtl
 crossings: rtl layout $(CROSSING_RUNS)
 	@for run in $(CROSSING_RUNS); do head -n 1 $$run; grep '^row' $$run; done
 
-build/crossings/%.txt:
+build/crossings/%.txt: | rtl layout
 	mkdir -p build/crossings
 	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
 	samples=; [ $$bench = offset ] && samples="--samples 5"; \
@@ -75,12 +75,12 @@ build/crossings/%.txt:
 sine-corners: rtl layout $(SINE_RUNS)
 	@for run in $(SINE_RUNS); do head -n 1 $$run; done
 
-build/sines/agree.%.txt:
+build/sines/agree.%.txt: | rtl layout
 	mkdir -p build/sines
 	signoff sim signoff/touvane.toml agree --corner $* --out build/sines/agree.$* > $@.tmp 2>&1; \
 	status=$$?; cat build/sines/agree.$*/spec/agree/$*/codes.txt >> $@.tmp; mv $@.tmp $@; exit $$status
 
-build/sines/low.%.txt:
+build/sines/low.%.txt: | rtl layout
 	mkdir -p build/sines
 	TOUVANE_SIGNAL_BIN=3 signoff sim signoff/touvane.toml agree --corner $* --out build/sines/low.$* \
 		> $@.tmp 2>&1; status=$$?; cat build/sines/low.$*/spec/agree/$*/codes.txt >> $@.tmp; mv $@.tmp $@; exit $$status

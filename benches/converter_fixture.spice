@@ -30,6 +30,8 @@ XADC VINP VINN VREFP VREFN IBIAS CLK TRIM TRIM TRIM TRIM RST_N D0 D1 D2 D3 D4 VD
 
 * A charge tolerance of 0.1 pC halves the time points of the whole converter. Against the
 * default it moved CLKC edges by 3 ps and held values by 0.1 mV, and left every code the same.
+* A relative tolerance of 2e-3 takes a further 23 % of the time points and gave the same 128
+* codes of the sine at tt as 1e-3.
 * The hold and boost nodes float in DC while the T/H holds, and the operating point diverged
 * at ss_cold. A 1 Tohm shunt on every node gives them a DC path and draws 1 pA a volt.
-.options chgtol=1e-13 rshunt=1e12
+.options chgtol=1e-13 reltol=2e-3 rshunt=1e12

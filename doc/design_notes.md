@@ -1,6 +1,6 @@
 # Design notes
 
-Each note is a failure met while designing, with its cause and the fix that went in. Figures are from the schematic and name the bench and corner that gave them.
+Each note is a failure met while designing, with its cause and the fix that went in. Figures name the bench and corner that gave them, and whether they come from the schematic or the extracted slice. Runs named "front-end scratch deck" were short decks outside the repository that held the T/H, the 31 preamplifiers and clock_gen at code 0000, and converted a full-scale input that alternates each sample. They led to the front_end bench, which is the same circuit with the drawn slices.
 
 ## Comparator and preamplifier
 
@@ -16,7 +16,13 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Preamplifier tail current.** One 10 um finger of a 10/1 um device carries 112.6 uA where the 5 um reference finger scales to 98.7 uA. The tails therefore use two 5 um fingers, like the reference in preamp_bias.
 
-**Short reset at ss_hot.** The comparator needs CLKC low for about 0.6 ns at ss_hot. At 0.4 ns the last decision wins over a 12.5 mV input, because the local reset pulse starts about 150 ps after CLKC falls and lasts 0.36 ns. Code 1111 leaves 645 ps of reset at ss_hot and 605 ps at ss_cold (duty deck with its real loads), so every code still works, with little margin. This stays open until the reset path is made faster.
+**Short reset at ss_hot.** The comparator needed CLKC low for about 0.6 ns at ss_hot, because its reset pulse started about 150 ps after CLKC fell, through the local CLKB inverter and a NAND with a 1 um series pull-down. PW is now pulled down through one NMOS whose source is CLKC itself, so it follows the clock edge down, and a weak PMOS on CLKB only holds it high in evaluation. With a 30 ps clock the decision deck then resolved a 12.5 mV input after an opposite full-scale sample with 400 ps of reset (539 ps at ss_hot, schematic), where the first cut failed below 450 ps. With the converter's CLKC edges and the extracted slice the memory bench at code 1111 decides correctly at every corner, in 724 ps at ss_hot against 306 ps at tt.
+
+**Reset stacks with CLKC on their gates.** The first attempt at a reset that starts with CLKC put CLKC on the upper device of a series PMOS stack beside each latch node and on the outer devices of a three-device equaliser. The stacks were half as strong as the single devices they replaced, and their gates slowed the rise of E1, so the latch nodes kept about 20 mV of the previous decision at the end of the pulse and even 600 ps of reset failed at ss_hot (decision deck with a 30 ps clock, schematic). We went back to single devices driven by PW and moved the fix to PW's pull-down.
+
+**Slice benches clocked with ideal edges.** The offset and decision decks drove CLKC from a 30 ps source, while the pin in the bank sees 179 ps rising and 222 ps falling at ss_hot (duty deck). The falling edge is slow because each comparator's reset pulse now discharges into CLKC. A kit inverter of 1.65 and 1.05 um with a thirty-first of the array's wire gives the pin the bank's edges within 5 % at every corner. With it the decision time at code 0000 rose from 432 to 474 ps at ss_hot (decision deck, schematic).
+
+**Operating point of the memory deck at ss_cold.** With the clock generator and 31 comparators on CLKC, the operating point diverged at ss_cold once the ladder went to 3.1 kohm, and the failed point left the threshold unset. A 1 Tohm shunt on every node gives the floating nodes a DC path, as in the converter fixture, and the figures at the other corners did not move.
 
 ## Duty-cycle correction and clock generator
 
@@ -36,7 +42,7 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Nominal duty 52.1 % at tt.** The NMOS-starved and PMOS-starved edges of the direct path took different times. The NMOS current was raised to 280 uA against 240 uA for the PMOS, and the CLKC buffer widths were rebalanced, which gave 51.08 % (duty deck with capacitor loads, tt).
 
-**Short track phase at the slow corners.** TRK rises after the strobe through a starved inverter, so that tracking never starts before the strobe, and the strobe path is six gate stages from the rising CLK edge. With the real track-and-hold on TRK the track phase is 597 ps at tt, 381 ps at ss_hot, 386 ps at ss_cold and 711 ps at ff_cold (duty deck), against 0.6 ns in the plan. The slow ramp does not need more, but a full-scale step at ss_hot has only about 0.38 ns to settle. This stays open for the corner work, where the T/H step error is to be run with the real TRK.
+**Short track phase at the slow corners.** TRK rose about 0.35 ns after CLKC reached the array, through a VBD-starved inverter started at CLKO, and the bootstrapped switch gate came up 0.17 ns after TRK. The switch was therefore on for about 0.25 ns at ss_hot, and a held sample kept 19 % of the one before at ss_hot and 20 % at ss_cold (front-end scratch deck, schematic). The T/H gate is now NAND(CLK, CLKO), so tracking starts as CLKO rises, beside the two-stage CLKC tree, and the TRK driver is 48 um of PMOS. The switch gate now crosses its midpoint about 130 ps after CLKC does at the array, when the comparators' inputs are already cut off. The track phase is 788 ps at tt, 665 ps at ss_hot, 670 ps at ss_cold and 848 ps at ff_cold (duty bench, extracted slice). Starting the same path from the first CLKC stage, or from CLKC itself, gained only 0.1 ns, because every gate at ss_hot costs 50 to 80 ps.
 
 **Span spread over corners.** The restoring inverter's delay grows with its input slope, most at ss_cold, so the span runs from 13.2 points at ff_cold to 18.5 at ss_cold (duty deck with its real loads, CI run of commit 29faefd) against about 1.1 to 1.2 from the capacitor and supply terms alone. The unit was sized so that ff_cold keeps at least 13 points.
 
@@ -50,6 +56,8 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Input-dependent tracking time constant.** The architecture's target is below 5 ps, and the bench reads 7.4 ps at tt and up to 10.3 ps at ss_hot (track_hold bench). With a linear 2.2 pF load the same switch gives 0.9 to 5.2 ps. The rest comes from the preamplifier gates, whose capacitance peaks when a pair is near balance, and 25 ohm times that change is about 5 ps even with an ideal switch. The target protects distortion, and the bench reads an SNDR of 51 to 57 dB on a 238 MHz tone at the four corners, far above the 40 dB that the budget needs. The target stays open as a budget figure.
 
+**Miller feedback from the preamplifiers.** With the track phase lengthened, a held sample still kept 6 % of the one before at ss_hot, and most of it appeared after the hold edge. The held value drifted back by 17 mV of a 600 mV step before the strobe, while the preamplifier outputs were still settling (front-end scratch deck, ss_hot, schematic). The drain overlap of each input device carries that settling into the floating hold node. With the preamplifier outputs held by large capacitors the share fell to 0.6 %, and with a linear 2.2 pF load in place of the preamplifiers to 1 %. Each preamplifier now has a dummy NMOS on each input whose source and drain both sit on the opposite output, which cancels the overlap. The held share is then -1.4 % at tt, 2.5 % at ss_hot, 0.1 % at ss_cold and -0.5 % at ff_cold (front_end bench, extracted slice). A dummy of 20 um, whose overlap equals that of a 40 um input device, left 3.8 % at ss_hot on the extracted slice, because the drawn outputs carry more capacitance and settle later, so the dummies are 30 um.
+
 **Held common mode below the input.** The held value sits 22 to 41 mV below the input (track_hold bench), because the NMOS dummy's gate stops at VDD and forms almost no channel above about 0.8 V, so it cancels only overlap charge. This lowers the preamplifier input common mode and tightens the ss_cold headroom of the end comparators (review finding R5).
 
 ## Whole converter
@@ -62,7 +70,21 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Operating point at ss_cold.** The ramp deck's operating point diverged to NaN at ss_cold, through gmin and source stepping, because the hold nodes and the boost capacitors of the track-and-hold have no DC path while it holds. The converter decks now set rshunt to 1 Tohm, which gave a converged operating point at ss_cold and loads each node with 1 pA a volt.
 
-**Reference feeds shrink the thresholds.** The ladder is 889 ohm at tt, and the benches feed it through 10 ohm from each reference, so the thresholds step by 24.45 mV instead of 25 mV and the end thresholds sit 8 mV inside their ideal places. That is a third of an LSB at the ends, within the ramp's code error (ramp deck, tt). The offset and decision decks take their thresholds from the tap voltages, so the feeds do not bias those figures.
+**Reference feeds shrink the thresholds.** The ladder was 889 ohm at tt, and the benches feed it through 10 ohm from each reference, so the thresholds stepped by 24.45 mV instead of 25 mV and the end thresholds sat 8 mV inside their ideal places (ramp deck, tt). The ladder is now 32 segments of rppd 5 um by 1.6 um, about 3.1 kohm, which leaves 2.4 mV at the ends (DC sweep of the preamplifiers at positions 1 and 31, tt). The preamplifier's own balance against the held common mode moves the end thresholds by less than 2 mV at every corner in the same sweep, and the T/H's level-dependent pedestal widens the held full scale by about 1 %. The offset and decision decks take their thresholds from the tap voltages, so the feeds do not bias those figures.
+
+**Every code one sample late.** The d_cosim model of the encoder had no delay, so it took XSPICE's default of 1 ns, and D changed after the reader's instant at the hold edge plus two periods. Every ramp transition appeared one sample late. The model now carries a 10 ps clock-to-output delay, and the ramp prints its middle and end transitions.
+
+## Drawn slice
+
+**Wire load broke the reset.** The first drawing brought every gate down and every source and drain up into channels of Metal3 tracks joined by Metal4 verticals. It carried 28.3 fF on XM, 23.8 fF on XP and 13.8 fF on PW, and the extracted slice decided a 12.5 mV input wrong after an opposite full-scale sample at tt, ss_hot and ss_cold (slice decision deck). The 4.5 fF between XM and XP acts as a dynamic offset on a latch that regenerates from its reset level. The latch core is now drawn mirror-symmetric with XP and XM in Metal1 and Metal2 only, which leaves 5.65 and 5.91 fF, and the slice decides in 558 ps at ss_hot on the extracted netlist.
+
+**NP on a long route.** One redraw took NP from its inverter across the top of the logic to its NAND. That made NP 6.8 fF, with 1.5 fF to CLKC and 2.3 fF to IP, and the falling decision took 577 ps against 397 ps for the rising one (slice decision deck, extracted, ss_hot). The SR latch is now split round the clock chain, so NP and NM each rise straight up in Metal3 to their NAND, at 2.5 fF each.
+
+**An input column beside an output.** With the quad's Metal3 columns 600 nm apart, the INN column ran 23 um beside PN, which gave 4.6 fF from INN to PN against 1.1 fF to PP and over-neutralised one side of the Miller dummies. The columns now stand 900 nm apart, mirrored, with each reference between its input and the outputs, and INN sees 1.4 fF to PN and 1.0 fF to PP.
+
+**Notches and islands in DRC.** Via pads of 290 nm on 200 nm Metal2 wires left notches wherever two vias sat within 0.21 um (M2.b), a lone stacked via left a Metal2 pad under 0.144 um2 (M2.d), and gate pads of 260 by 290 nm fell under the Metal1 area minimum (M1.d). Metal2 and Metal3 wires are now as wide as the pads, a 520 nm pad sits under every lone stacked via, and gate pads are 290 by 330 nm. Gate contacts between two diffusion strips also left 0.05 um of Metal2 space at 0.13 um length, so gates leave their devices through a poly bar on the side away from the straps.
+
+**Taller dummies shorted the loads.** Widening the Miller dummies to 30 um in two fingers made them 3 um taller, and their strap landed on the VDD end of the preamplifier loads (LVS). Three fingers of 10 um keep the old height.
 
 ## Run time
 
