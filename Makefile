@@ -56,7 +56,7 @@ signoff: rtl layout
 test: rtl banks pytest signoff
 
 # the whole converter on a coherent tone at typical, codes and SNDR
-convert: rtl
+convert: rtl layout
 	signoff sim signoff/touvane.toml agree --corner tt
 	@cat build/signoff/touvane.sim.agree/spec/agree/tt/codes.txt
 

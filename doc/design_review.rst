@@ -7,6 +7,11 @@ drawn. The second (S1 to S5) came after the plan was fixed. Each of its cases
 whose part exists was run on the shortest simulation that shows it, and the
 others stand on the pending list with the rule that they set.
 
+The first cut was then reviewed against its own runs (V1 to V13). The changes
+that followed to the comparator, the clocking, the preamplifier and the ladder
+were reviewed once more by a reader who had only the specification and a
+description of the changes (W1 to W5).
+
 Severity says what the fault would have cost: *blocks* means a row of the
 specification could not be met, *risks* means a row could be lost at a corner
 or in a long run, and *schedule* means CI time.
@@ -112,9 +117,9 @@ or in a long run, and *schedule* means CI time.
        encoder captures it.
      - risks every whole-converter row at the slow corners
      - The SR latch's inputs are gated with CLKC, so it holds through reset.
-     - decision deck after a full-scale sample on the other side, at every
-       corner, held to the project's own row sr_hold_in_reset (Q moved by
-       3.2 mV at ss_hot and 3.3 mV at ss_cold).
+     - memory bench after a full-scale sample on the other side, at every
+       corner, held to the project's own row sr_hold_in_reset (first shown
+       on the decision deck, 3.2 mV at ss_hot and 3.3 mV at ss_cold).
    * - S3
      - Encoder slack means nothing without arrival times for T, which may
        change up to 700 ps after the strobe.
@@ -136,3 +141,139 @@ or in a long run, and *schedule* means CI time.
      - duty bench prints hold_to_strobe_ps at every corner, held to the
        project's own row strobe_after_hold (1177 ps at tt, 1283 ps at
        ss_hot).
+   * - V1
+     - sr_hold_in_reset read 3.2 mV against 120 mV at ss_hot, inside
+       signoff's guard for a figure printed in the wrong unit.
+     - risks CI
+     - The row moved to a memory bench of its own, which lists the figure in
+       its as_printed.
+     - memory bench at every corner (1.6 to 2.1 mV, extracted slice).
+   * - V2
+     - The comparator needed about 0.6 ns of reset at ss_hot, because its
+       reset pulse started about 150 ps after CLKC fell, and code 1111
+       leaves 605 to 645 ps.
+     - risks every row at code 1111
+     - The reset pulse now discharges into CLKC itself, so it starts with the
+       clock edge. A project row holds a 12.5 mV input after an opposite
+       full-scale sample, with clock_gen at code 1111, at every corner.
+     - memory bench, row longest_code_decision: no wrong decision at any
+       corner on the extracted slice, resolved in 724 ps at ss_hot and
+       306 ps at tt.
+   * - V3
+     - The track phase was 374 ps at ss_hot against 600 ps, and the T/H was
+       never run with the real TRK there.
+     - risks ENOB at the slow corners
+     - Tracking starts from the dcc output beside the CLKC tree, with a
+       stronger TRK driver. The track_hold bench takes TRK and TRKB from
+       clock_gen in its clocked run.
+     - duty bench track_ps (665 ps at ss_hot); front_end bench at every
+       corner; track_hold bench at every corner with signoff sim.
+   * - V4
+     - Only the typical corner had a transistor sine.
+     - risks the model's corner figures
+     - make sine-corners runs the sine at ss_hot, ss_cold and ff_cold and an
+       11.7 MHz tone at tt, and the results are kept in the design notes.
+     - make sine-corners (design notes, Corner sines).
+   * - V5
+     - CI took 43 minutes and was heading to 47.
+     - schedule
+     - Time points were measured on the 20 ns window, the ramp's over-range
+       is 1.5 LSB, the converter decks run at a relative tolerance of 2e-3,
+       and the two configurations start side by side.
+     - design notes, Run time. The aim of 20 minutes is not met; the
+       extracted slice's finger-by-finger devices cost more than the levers
+       saved.
+   * - V6
+     - The slice benches clocked the comparator with 30 ps edges.
+     - risks offset_sigma and the decision rows
+     - A kit inverter drives CLKC in the offset, decision and slice benches,
+       sized to the bank's edges.
+     - edges within 5 % of the duty deck's at every corner (design notes).
+   * - V7
+     - The model, dnl and decision benches could not do their block runs in
+       their budgets.
+     - schedule
+     - Offsets found once per run in about six steps and reused; the
+       decision command at ss_hot only.
+     - Not built yet; the model is pending.
+   * - V8
+     - dnl_yield as drafted measured one die 200 times.
+     - blocks dnl_yield
+     - Each instance draws its offsets from the run's sigma and trend.
+     - Not built yet; dnl_yield is pending.
+   * - V9
+     - The crossings left out the skewed processes.
+     - risks trim_nominal and the SR latch
+     - sf and fs at 1.08 V, hot and cold, join the crossings.
+     - make crossings (design notes, Crossings).
+   * - V10
+     - A fault aimed at a model row would take longer than the rest of CI.
+     - schedule
+     - The dcc fault is caught by the duty bench, the layout fault by the
+       slice's LVS; the model and encoder faults are aimed at short runs.
+     - dcc and layout faults in CI; the other two are pending.
+   * - V11
+     - The encoder's d_cosim output came 1 ns late, so every code was read
+       one sample late.
+     - risks the ramp rows and the model agreement
+     - The d_cosim model has a 10 ps delay, and the ramp prints its middle
+       transition.
+     - ramp bench, middle_transition_mv at every corner.
+   * - V12
+     - The end thresholds sat about 0.7 LSB inside the full scale.
+     - risks ramp_code_error at the crossings
+     - A 3.1 kohm ladder makes the 10 ohm feeds small, and the ramp prints
+       its end transitions.
+     - ramp bench, first_transition_mv and last_transition_mv at every
+       corner.
+   * - V13
+     - Near Nyquist the converter kept only 56 to 85 % of its input, and ENOB
+       missed 4.3 bits at the slow corners.
+     - blocks model_enob
+     - The stage that kept the previous sample was found with short runs:
+       the late track start and the preamplifiers' drain overlap, which fed
+       their settling back onto the floating hold node. Tracking now starts
+       from the dcc output, and Miller dummies cancel the overlap.
+     - front_end bench, row held_share at every corner; make sine-corners.
+   * - W1
+     - TRK and TRKB now rise about 30 ps before CLKC reaches the array, so
+       the PMOS half of the T/H may start to move the hold node before the
+       comparators are cut off from their preamplifiers.
+     - risks decisions near a threshold
+     - None needed. The hold node moves by under 2 mV until 60 ps after CLKC
+       crosses VDD/2 at ss_hot, the preamplifier output lags it by about
+       0.3 ns, and the pair's tail is cut off one local inverter after CLKC.
+     - front-end scratch deck at ss_hot (hold-node trace); ramp and sine
+       at every corner.
+   * - W2
+     - A 3.1 % share at ss_hot errs by one LSB on a sample next to a
+       threshold after a full-scale opposite one, and the dummies may
+       over-neutralise.
+     - risks ENOB at ss_hot
+     - The share is a linear gain loss of about 0.5 dB near Nyquist. The
+       dummies were sized on the extracted slice over four corners, and the
+       model is to carry the share per corner.
+     - front_end bench (2.5 % at ss_hot, -1.4 % at tt, extracted slice);
+       make sine-corners.
+   * - W3
+     - The reset margin at code 1111 was shown with an ideal clock, while
+       each comparator's reset pulse now loads CLKC's falling edge.
+     - risks decision_time and the trim search
+     - The memory bench clocks the slice with clock_gen at code 1111 and its
+       real CLKC loads.
+     - memory bench at every corner; duty bench (reset at code 1111 of 627
+       to 708 ps).
+   * - W4
+     - The feed error is a pure gain error, and the larger ladder settles a
+       kick four times slower.
+     - risks the thresholds
+     - Kept. The end thresholds must lie within a quarter LSB at every
+       corner, and the kick is watched on the ramp and the sines.
+     - ramp bench end transitions; make sine-corners.
+   * - W5
+     - The crossings named in the plan pair slow devices with fast passives
+       and the other way round, which are the benign pairings for the trim.
+     - risks trim_span and the reset at code 1111
+     - None needed. The four corners already pair ss with wcs and ff with
+       bcs passives.
+     - duty bench at the four corners (13.1 points at ff_cold).

@@ -205,6 +205,8 @@ for load, supply_x in ((load_one, VDD_X[0]), (load_two, VDD_X[1])):
 
 # Preamp input quad: every device in two halves on the diagonals, so all four
 # share one centroid, with a shorted dummy finger at each end of both rows.
+# Each row is also the mirror image of itself with INP and INN, REFP and REFN,
+# PP and PN exchanged, so that the two outputs see the same wiring.
 QUAD_PITCH = 2500
 LOWER = 1600
 UPPER = 12800
@@ -227,8 +229,8 @@ def dummy(k, y):
     return device.place(x, y)
 
 
-lower = [half(name) for name in ("XM4b", "XM3b", "XM2b", "XM1b")]
-upper = [half(name) for name in ("XM1a", "XM2a", "XM3a", "XM4a")]
+lower = [half(name) for name in ("XM1b", "XM2b", "XM4b", "XM3b")]
+upper = [half(name) for name in ("XM3a", "XM4a", "XM2a", "XM1a")]
 for k, (one, two) in enumerate(zip(lower, upper)):
     one.place(column(k + 1) - one.width // 2, LOWER)
     two.place(column(k + 1) - two.width // 2, UPPER)
@@ -240,29 +242,25 @@ quad_taps = [tap("ptap1", 22400).place(x, LOWER - 600) for x in (XC - 9000, mirr
 # upset the balance of the Miller dummies.
 S1_X, S2_X = XC - 450, XC + 450
 PN_X, PP_X = XC - 1350, XC + 1350
-REFN_X, REFP_X = XC - 2250, XC + 2250
-INN_X, INP_X = XC - 3150, XC + 3150
+REFP_X, REFN_X = XC - 2250, XC + 2250
+INP_X, INN_X = XC - 3150, XC + 3150
 
-# lower row gates below it: the inputs on Metal1, the references on Metal2,
-# REFN a step lower to pass under the foot of the INN column
+# lower row gates below it: the inputs on Metal1 from the outer halves, the
+# references on Metal2 from the inner ones
 BOTTOM_LANE = LOWER - 420
-for device, net_x in ((lower[1], INN_X), (lower[3], INP_X)):
+for device, net_x in ((lower[0], INP_X), (lower[3], INN_X)):
     x, y = device.gate("bottom")
     wire(1, (x, y), (net_x, y))
     stack(net_x, y, 1, 3)
-x, y = lower[2].gate("bottom")
-via(1, x, y)
-wire(2, (x, y), (REFP_X, y))
-via(2, REFP_X, y)
-x, y = lower[0].gate("bottom")
-wire(1, (x, y), (x, y - 580))
-via(1, x, y - 580)
-wire(2, (x, y - 580), (REFN_X, y - 580))
-via(2, REFN_X, y - 580)
+for device, net_x in ((lower[1], REFP_X), (lower[2], REFN_X)):
+    x, y = device.gate("bottom")
+    via(1, x, y)
+    wire(2, (x, y), (net_x, y))
+    via(2, net_x, y)
 
 # sources and drains on Metal2 tracks over each row, each track as far as its column
 LOW_TRACKS = {"S2": LOWER + 1500, "S1": LOWER + 3500, "PP": LOWER + 5500, "PN": LOWER + 7500}
-HIGH_TRACKS = {"S1": UPPER + 1500, "S2": UPPER + 3500, "PP": UPPER + 5500, "PN": UPPER + 7500}
+HIGH_TRACKS = {"S1": UPPER + 1500, "S2": UPPER + 3500, "PN": UPPER + 5500, "PP": UPPER + 7500}
 
 
 def track(y, net_x, strips):
@@ -276,22 +274,22 @@ def sources(devices):
     return [device.s(i) for device in devices for i in (0, 2)]
 
 
-track(LOW_TRACKS["S2"], S2_X, sources(lower[0:2]))
-track(LOW_TRACKS["S1"], S1_X, sources(lower[2:4]))
-track(LOW_TRACKS["PP"], PP_X, [lower[1].s(1), lower[2].s(1)])
-track(LOW_TRACKS["PN"], PN_X, [lower[0].s(1), lower[3].s(1)])
-track(HIGH_TRACKS["S1"], S1_X, sources(upper[0:2]))
-track(HIGH_TRACKS["S2"], S2_X, sources(upper[2:4]))
-track(HIGH_TRACKS["PP"], PP_X, [upper[1].s(1), upper[2].s(1)])
-track(HIGH_TRACKS["PN"], PN_X, [upper[0].s(1), upper[3].s(1)])
+track(LOW_TRACKS["S1"], S1_X, sources(lower[0:2]))
+track(LOW_TRACKS["S2"], S2_X, sources(lower[2:4]))
+track(LOW_TRACKS["PN"], PN_X, [lower[0].s(1), lower[2].s(1)])
+track(LOW_TRACKS["PP"], PP_X, [lower[1].s(1), lower[3].s(1)])
+track(HIGH_TRACKS["S2"], S2_X, sources(upper[0:2]))
+track(HIGH_TRACKS["S1"], S1_X, sources(upper[2:4]))
+track(HIGH_TRACKS["PP"], PP_X, [upper[0].s(1), upper[2].s(1)])
+track(HIGH_TRACKS["PN"], PN_X, [upper[1].s(1), upper[3].s(1)])
 
 # upper row gates above it, one Metal2 track each; the inputs leave the quad
 # on theirs towards the Miller dummies
 TOP_LANE = UPPER + 10000 + 420
 TOP_TRACKS = {"INP": TOP_LANE, "REFP": TOP_LANE + 600, "INN": TOP_LANE + 1200, "REFN": TOP_LANE + 1800}
 NEUTRAL_X = (XC - 6370, mirror(XC - 6370))
-for device, net, net_x, far_x in ((upper[0], "INP", INP_X, NEUTRAL_X[1]), (upper[1], "REFP", REFP_X, REFP_X),
-                                  (upper[2], "INN", INN_X, NEUTRAL_X[0]), (upper[3], "REFN", REFN_X, REFN_X)):
+for device, net, net_x, far_x in ((upper[3], "INP", INP_X, NEUTRAL_X[1]), (upper[2], "REFP", REFP_X, REFP_X),
+                                  (upper[0], "INN", INN_X, NEUTRAL_X[0]), (upper[1], "REFN", REFN_X, REFN_X)):
     x, y = device.gate("top")
     y_track = TOP_TRACKS[net]
     wire(1, (x, y), (x, y_track))
@@ -312,7 +310,7 @@ for device, right in ((quad_taps[0], False), (quad_taps[1], True)):
 
 # columns through the quad, labelled in its middle
 LABEL_Y = (LOWER + UPPER) // 2 + 5000
-for net, x, y1, y2 in (("REFN", REFN_X, BOTTOM_LANE - 580, TOP_TRACKS["REFN"]),
+for net, x, y1, y2 in (("REFN", REFN_X, BOTTOM_LANE, TOP_TRACKS["REFN"]),
                        ("REFP", REFP_X, BOTTOM_LANE, TOP_TRACKS["REFP"]),
                        ("INN", INN_X, BOTTOM_LANE, TOP_TRACKS["INN"]),
                        ("INP", INP_X, BOTTOM_LANE, TOP_TRACKS["INP"])):
@@ -413,15 +411,17 @@ stack(XC, y, 1, 3)
 wire(3, (XC, y), (XC, PAIR + 2000))
 via(2, XC, PAIR + 2000)
 
-# switch end of the tail resistor, up over XMC1 and then on the axis
+# switch end of the tail resistor, up beside both halves of the pair and
+# then on the axis; it falls at the strobe, so it runs past PP and PN alike
 TS_JOG = PAIR + 7400
 TS_X = XC + 2250
 x, y = tail_resistor.head(True)
-wire(1, (x, y), (TS_X, y), width=300)
-stack(TS_X, y, 1, 3)
-wire(3, (TS_X, y), (TS_X, TS_JOG))
-via(2, TS_X, TS_JOG)
-wire(2, (TS_X, TS_JOG), (XC, TS_JOG))
+wire(1, (mirror(TS_X), y), (TS_X, y), width=300)
+for ts_x in (mirror(TS_X), TS_X):
+    stack(ts_x, y, 1, 3)
+    wire(3, (ts_x, y), (ts_x, TS_JOG))
+    via(2, ts_x, TS_JOG)
+wire(2, (mirror(TS_X), TS_JOG), (TS_X, TS_JOG))
 via(2, XC, TS_JOG)
 
 # latch loads: heads at the top, down the sides to the pair
@@ -441,11 +441,11 @@ LATCH_P = 66100            # bottom of the latch PMOS
 XM_TRACK = LATCH_N + 450
 XP_TRACK = LATCH_N + 1150
 PAD_Y = LATCH_N + 800
-PW_Y = 68520
-CLKD_Y = 69520
+PW_Y = 69520
+CLKD_Y = 70100
 VDD_RAIL = 70100
 NP_X, NM_X = XC - 6825, mirror(XC - 6825)
-CLKC_X = XC - 7900
+CLKC_X = XC - 800          # where CLKC drops from Metal4 to XN0
 
 low_rail = tap("ptap1", 600, width="14u").place(XC - 7000, RAIL_LOW)
 to_supply("VSS", RAIL_LOW + 300, low_rail.x, False)
@@ -460,9 +460,11 @@ closer.strap(1, RAIL_LOW + 300)
 
 # Core columns, mirror-symmetric about the axis; each column is one NMOS half
 # under one PMOS half with a common gate. Outputs join through the gap
-# between the rows, the gates are contacted in the gap beside them.
-CORE = [("XN1a", "XP1a", XC - 2600, "XP", 0), ("XN2a", "XP2a", XC - 1300, "XM", 0),
-        ("XN2b", "XP2b", XC + 1300, "XM", 1), ("XN1b", "XP1b", XC + 2600, "XP", 1)]
+# between the rows, the gates are contacted in the gap beside them. The
+# inner columns have their outputs towards the axis, so that each output
+# strip has one LT strip beside it, as the outer ones have.
+CORE = [("XN1a", "XP1a", XC - 2600, "XP", 0), ("XN2a", "XP2a", XC - 1300, "XM", 1),
+        ("XN2b", "XP2b", XC + 1300, "XM", 0), ("XN1b", "XP1b", XC + 2600, "XP", 1)]
 core = []
 for name_n, name_p, centre, output, side in CORE:
     device_n = nmos(name_n, "1.5u", "0.3u")
@@ -501,29 +503,36 @@ switch_m = pmos("XW1", "3u", "0.13u").place(mirror(XC - 5100) - 405, LATCH_P)
 for x in (equaliser.s(0), reset_p.s(1), switch_p.s(1)):
     wire(1, (x, LATCH_P), (x, XP_TRACK), width=160)
     via(1, x, XP_TRACK)
-for x in (equaliser.s(1), reset_m.s(0), switch_m.s(0)):
+for x in (equaliser.s(1), reset_m.s(0)):
     wire(1, (x, LATCH_P), (x, XM_TRACK), width=160)
     via(1, x, XM_TRACK)
+via(1, reset_m.s(0), XP_TRACK)              # XM up to the upper track
+wire(1, (switch_m.s(0), LATCH_P), (switch_m.s(0), XP_TRACK), width=160)
+via(1, switch_m.s(0), XP_TRACK)
 reset_p.strap(0, VDD_RAIL + 500)
 reset_m.strap(1, VDD_RAIL + 500)
 
 # switch outer ends to the load columns
-for device, index, track, net_x in ((switch_p, 0, XM_TRACK, IP_X), (switch_m, 1, XP_TRACK, IM_X)):
+for device, index, track, net_x in ((switch_p, 0, XM_TRACK, IP_X), (switch_m, 1, XM_TRACK, IM_X)):
     x = device.s(index)
     wire(1, (x, LATCH_P), (x, track), width=160)
     via(1, x, track)
     wire(2, (x, track), (net_x, track))
     via(2, net_x, track)
 
-# reset pulse gates on one Metal2 line, clock of the switches on another
+# reset pulse gates on one Metal2 line, clock of the switches on another,
+# both a step above their pads. The lowest line over the latch couples to
+# the upper track, which is XP's over the core, more than to XM's below it.
 PW_X = XC + 3675          # where PW comes down from the logic
 pads = [reset_p.gate("top", x=reset_p.s(1)), equaliser.gate("top"), reset_m.gate("top", x=reset_m.s(0))]
 for x, y in pads:
     via(1, x, y)
+    wire(2, (x, y), (x, PW_Y))
 wire(2, (pads[0][0], PW_Y), (PW_X, PW_Y))
 pads = [switch_p.gate("top"), switch_m.gate("top")]
 for x, y in pads:
     via(1, x, y)
+    wire(2, (x, y), (x, CLKD_Y))
 wire(2, (pads[0][0], CLKD_Y), (pads[1][0], CLKD_Y))
 
 # SR input inverters at the two ends
@@ -541,22 +550,25 @@ for name_n, name_p, centre, gate_net, out_side in (("XS2N", "XS2P", XC - 6350, "
     wire(1, (out_x, LATCH_N), (out_x, LATCH_P), width=160)
     rect(POLY, min(left, pad_x - 150), PAD_Y - 150, max(right, pad_x + 150), PAD_Y + 150)
     rect(CONTACT, pad_x - 80, PAD_Y - 80, pad_x + 80, PAD_Y + 80)
-    track = XP_TRACK if gate_net == "XP" else XM_TRACK
+    track = XP_TRACK
     wire(1, (pad_x, PAD_Y), (pad_x, track), width=260)
     via(1, pad_x, track)
     device_n.strap(1 - out_side, RAIL_LOW + 300)
     device_p.strap(1 - out_side, VDD_RAIL + 500)
-    # output a step outwards on its gate's track, then straight up in Metal3
+    # output a step outwards on the upper track, then straight up in Metal3
     net_x = NP_X if gate_net == "XP" else NM_X
     via(1, out_x, track)
     wire(2, (out_x, track), (net_x, track))
     via(2, net_x, track)
     sense.append((device_n, device_p, pad_x))
 
-# The two latch nodes, drawn as mirror images of each other. The XM line
-# runs on over XP's outer drain only so that it is as long as the XP line.
+# The two latch nodes. Over the core XP runs on the upper track and XM on
+# the lower one; beyond it both run on the upper track, XM from the drain of
+# XA2 on, so that the reset and switch devices see mirror images. The lower
+# XM line runs on over XP's outer drain only so that XM is as long as XP.
 wire(2, (sense[0][2], XP_TRACK), (core[3][0].s(1), XP_TRACK))
-wire(2, (core[0][0].s(0), XM_TRACK), (sense[1][2], XM_TRACK))
+wire(2, (core[0][0].s(0), XM_TRACK), (reset_m.s(0), XM_TRACK))
+wire(2, (reset_m.s(0), XP_TRACK), (sense[1][2], XP_TRACK))
 
 vdd_rail = tap("ntap1", 1000, width="15u").place(XC - 7500, VDD_RAIL)
 to_supply("VDD", VDD_RAIL + 500, vdd_rail.x, False)
@@ -643,7 +655,7 @@ def pad_of(index):
 
 
 # Metal2 tracks in the gap
-wire(2, (CLKC_X, T[0]), (pad_of(13), T[0]))                        # CLKC
+wire(2, (pad_of(1), T[0]), (pad_of(13), T[0]))                     # CLKC
 wire(2, (n_strip(0, 0), T[1]), (pad_of(2), T[1]))                  # RB
 wire(2, (n_strip(6, 1), T[1]), (pad_of(11), T[1]))                 # CLKB
 wire(2, (p_strip(13, 0), T[1]), (n_strip(14, 1), T[1]))            # SB
@@ -667,7 +679,7 @@ to_supply("VSS", HIGH_RAIL + 300, high_rail.x, False)
 to_supply("VSS", HIGH_RAIL + 300, high_rail.x + high_rail.width, True)
 
 # SR inputs straight up from their inverters
-for net_x, y in ((NP_X, XP_TRACK), (NM_X, XM_TRACK)):
+for net_x, y in ((NP_X, XP_TRACK), (NM_X, XP_TRACK)):
     wire(3, (net_x, y), (net_x, T[4]))
     via(2, net_x, T[4])
 
@@ -691,16 +703,17 @@ via(2, PW_X, T[4])
 wire(3, (PW_X, T[4]), (PW_X, PW_Y))
 via(2, PW_X, PW_Y)
 
-# CLKC: from the source of XPN2 down to the track, and down the left side to XN0
+# CLKC: from the source of XPN2 down to the track, and down the axis on
+# Metal4 to XN0, away from the latch load columns: beside one of them, its
+# edges land on one latch node only.
 x = n_strip(10, 0)
 stack(x, LINK_Y, 1, 3)
 wire(3, (x, LINK_Y), (x, T[0]))
-via(2, x, T[0])
-via(2, CLKC_X, T[0])
-wire(3, (CLKC_X, T[0]), (CLKC_X, CLOSER - 420))
-via(2, CLKC_X, CLOSER - 420)
+stack(x, T[0], 2, 4)
+wire(4, (x, T[0]), (XC, T[0]), (XC, CLOSER - 420), (CLKC_X, CLOSER - 420))
+stack(CLKC_X, CLOSER - 420, 2, 4)
 wire(2, (CLKC_X, CLOSER - 420), (closer.s(0), CLOSER - 420))
-label(3, "CLKC", CLKC_X, 66000)
+label(4, "CLKC", XC, 66000)
 
 # TS up the axis through the latch, along the VDD tap, then up to XM0
 TS_RAIL = VDD_RAIL + 500

@@ -5,10 +5,11 @@ Touvane is a 5-bit, 500 MS/s flash ADC hard macro for the IF digitizer of an aut
 The macro carries a production trim of the comparator clock's duty cycle. A duty-cycle correction cell delays the clock through a current-starved inverter whose cap_cmim loads are switched by a 4-bit code, and a NAND edge combiner merges the delayed and direct clocks so that only the end of the evaluation phase moves. Longer evaluation buys the latches regeneration time at low supply, until the reset phase grows too short.
 
 ```
- VINP ─┐   ┌────────────┐ HP,HN ┌──────────┐ P,N   ┌─────────────┐ T[30:0] ┌─────────┐
- VINN ─┴──▶│ track_hold │──────▶│ preamp   │──────▶│ comparator  │────────▶│ encoder │──▶ D[4:0]
-           └─────▲──────┘       │ x31      │       │ x31, SR out │         │ (RTL)   │
-                 │ TRK,TRKB     └──▲───▲───┘       └──────▲──────┘         └────▲────┘
+                                ┌──────── slice x31 (drawn) ───────┐
+ VINP ─┐   ┌────────────┐ HP,HN │┌──────────┐ PP,PN ┌────────────┐ │ T[30:0] ┌─────────┐
+ VINN ─┴──▶│ track_hold │──────▶││ preamp   │──────▶│ comparator │ │────────▶│ encoder │──▶ D[4:0]
+           └─────▲──────┘       │└──▲───▲───┘       │ SR out     │ │         │ (RTL)   │
+                 │ TRK,TRKB     └───┼───┼───────────┴──────▲─────┴─┘         └────▲────┘
  VREFP ─┐   ┌────┴───┐  taps       │   │ VBN              │ CLKC                 │ CLKD
  VREFN ─┴──▶│ ladder │─────────────┘ ┌─┴──────────┐ ┌─────┴─────────────────────┴─┐
             └────────┘               │ preamp_bias│ │ clock_gen (dcc inside)      │◀── CLK, TRIM[3:0]
@@ -16,7 +17,11 @@ The macro carries a production trim of the comparator clock's duty cycle. A duty
                                            └──── VBD ──────────────┘
 ```
 
-A bootstrapped CMOS track-and-hold holds the input on cap_cmim capacitors. One rppd ladder from VREFN to VREFP gives symmetric taps, and comparator k compares the held differential input with (k - 16) x 25 mV through a dual-pair preamplifier. Each comparator is a preamp-latch with pMOS reset and a NAND SR latch, and the SystemVerilog encoder votes out bubbles, addresses a quasi-gray ROM and registers offset binary on CLKD. Every block is a hand-written ngspice subcircuit in `cells/`, and every whole-converter bench runs the encoder RTL under ngspice's d_cosim with Icarus.
+A bootstrapped CMOS track-and-hold holds the input on cap_cmim capacitors, and tracking starts as the dcc output rises, beside the CLKC tree. One rppd ladder of about 3.1 kohm from VREFN to VREFP gives symmetric taps, and slice k compares the held differential input with (k - 16) x 25 mV through a dual-pair preamplifier. Dummy devices on the preamplifier's opposite outputs cancel the drain overlap of its input devices, so that the preamplifier's settling does not leak back onto the floating hold nodes. Each comparator is a preamp-latch with a pMOS reset pulse that starts with CLKC falling, and a NAND SR latch. The SystemVerilog encoder votes out bubbles, addresses a quasi-gray ROM and registers offset binary on CLKD.
+
+Every block is a hand-written ngspice subcircuit in `cells/`. The preamplifier and comparator of one level form one drawn cell, `slice`, which `scripts/draw_slice.py` draws from the kit's PCells with its own wires (picture below, from that script). Every bench of the converter simulates the slice's extracted netlist, and its own configuration `signoff/slice.toml` holds DRC, LVS and its decision time on the extracted netlist. Every whole-converter bench runs the encoder RTL under ngspice's d_cosim with Icarus.
+
+![The drawn slice](doc/slice_layout.png)
 
 ## Results
 
@@ -46,15 +51,17 @@ The transistor sine run converted a 238.28 MHz tone at 29.99 dB SNDR. With 128 c
 
 ## Use
 
-The converter on a coherent -1 dBFS tone at 238 MHz, at the typical corner, with its 128 output codes and SNDR. It simulates the whole converter in transistors and takes about 40 minutes on one core:
+The converter on a coherent -1 dBFS tone at 238 MHz, at the typical corner, with its 128 output codes, SNDR and fitted amplitude. It draws the slice, then simulates the whole converter in transistors with the extracted slices, which takes about an hour on one core:
 
     make convert
 
-The tests, pytest on the measurement code and then `signoff run` whole on each configuration in `signoff/`:
+The tests, pytest on the measurement code and then `signoff run` whole on each configuration in `signoff/`, the two side by side:
 
     make test
 
-Both need the tools of this machine's image: ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
+Two longer sweeps stay outside CI, and their results are kept in `doc/design_notes.md`. `make -k -j4 crossings` runs the short benches of every block at the crossings that the four corners leave out (configuration `signoff/crossings/touvane.toml`), and `make -j4 sine-corners` runs the transistor sine near Nyquist at ss_hot, ss_cold and ff_cold and an 11.7 MHz tone at tt.
+
+All of them need the tools of this machine's image: ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Python, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -70,16 +77,17 @@ Both need the tools of this machine's image: ngspice 45 with d_cosim, Icarus Ver
 | VDD, VSS | supply | 1.08 to 1.32 V | analog supply |
 | DVDD | supply | same as VDD | encoder supply |
 
-An input beyond full scale gives code 0 or 31 and never wraps. The ramp bench drives the input 3 LSB beyond each end and prints the first and last codes and a wrap flag (first_code, last_code and wraps).
+An input beyond full scale gives code 0 or 31 and never wraps. The ramp bench drives the input 1.5 LSB beyond each end and prints the first and last codes, a wrap flag (first_code, last_code and wraps), and the inputs of the first, middle and last transitions, ideally at -375, 0 and +375 mV.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one subcircuit a file, the banks (written by `scripts/make_banks.py`) and the top level `adc.spice` |
+| `cells/` | one subcircuit a file, the bank of 31 slices (written by `scripts/make_banks.py`) and the top level `adc.spice` |
 | `rtl/` | the encoder and its d_cosim shell |
 | `benches/` | ngspice decks of the benches |
 | `touvane/` | measurement code: SNDR, ENOB, missing codes, code error, DNL and power, and the readers of the benches |
-| `signoff/` | the configuration, the project's copy of the locked limits, and the open items |
-| `doc/` | design review, design notes |
-| `tests/` | pytest tests and their cases |
+| `scripts/` | the bank generator and the slice's drawing script |
+| `signoff/` | the configurations of the converter and the slice, the project's copies of the locked limits, the crossings configuration, and the open items |
+| `doc/` | design review, design notes, the slice picture |
+| `tests/` | pytest tests and their cases, and the planted faults as patches |
