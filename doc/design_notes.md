@@ -20,7 +20,14 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Reset stacks with CLKC on their gates.** The first attempt at a reset that starts with CLKC put CLKC on the upper device of a series PMOS stack beside each latch node and on the outer devices of a three-device equaliser. The stacks were half as strong as the single devices they replaced, and their gates slowed the rise of E1, so the latch nodes kept about 20 mV of the previous decision at the end of the pulse and even 600 ps of reset failed at ss_hot (decision deck with a 30 ps clock, schematic). We went back to single devices driven by PW and moved the fix to PW's pull-down.
 
-**Slice benches clocked with ideal edges.** The offset and decision decks drove CLKC from a 30 ps source, while the pin in the bank sees 179 ps rising and 222 ps falling at ss_hot (duty deck). The falling edge is slow because each comparator's reset pulse now discharges into CLKC. A kit inverter of 1.65 and 1.05 um with a thirty-first of the array's wire gives the pin the bank's edges within 5 % at every corner. With it the decision time at code 0000 rose from 432 to 474 ps at ss_hot (decision deck, schematic).
+**Slice benches clocked with ideal edges.** The offset and decision decks drove CLKC from a 30 ps source, while the pin in the bank sees 179 ps rising and 222 ps falling at ss_hot (duty deck). The falling edge is slow because each comparator's reset pulse now discharges into CLKC. A kit inverter of 1.65 and 1.05 um with a thirty-first of the array's wire gives the pin the bank's edges within 5 % at every corner. With it the decision time at code 0000 rose from 432 to 474 ps at ss_hot (decision deck, schematic). The edges at the pin, 10 to 90 %, were checked once against a copy of the duty deck that measures them (schematic, rise and fall in ps):
+
+| Corner | Duty deck | Decision deck | Memory deck | Offset deck at 1.08 V | Duty deck at 1.08 V |
+|---|---|---|---|---|---|
+| tt | 121 / 146 | 121 / 143 | 122 / 147 | 143 / 176 | 143 / 175 |
+| ss_hot | 179 / 222 | 180 / 223 | 181 / 222 | 179 / 227 | 179 / 222 |
+| ss_cold | 158 / 195 | 162 / 201 | 159 / 195 | 163 / 203 | 158 / 195 |
+| ff_cold | 83 / 110 | 80 / 107 | 84 / 110 | 108 / 151 | 112 / 148 |
 
 **Operating point of the memory deck at ss_cold.** With the clock generator and 31 comparators on CLKC, the operating point diverged at ss_cold once the ladder went to 3.1 kohm, and the failed point left the threshold unset. A 1 Tohm shunt on every node gives the floating nodes a DC path, as in the converter fixture, and the figures at the other corners did not move.
 
@@ -54,7 +61,7 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Timestep too small at clock breakpoints.** A step limit that divides the clock period lands a rounding error short of a breakpoint, and ngspice stopped. The deck uses limits of 1.9 ps and 9.3 ps, which divide neither.
 
-**Input-dependent tracking time constant.** The architecture's target is below 5 ps, and the bench reads 7.4 ps at tt and up to 10.3 ps at ss_hot (track_hold bench). With a linear 2.2 pF load the same switch gives 0.9 to 5.2 ps. The rest comes from the preamplifier gates, whose capacitance peaks when a pair is near balance, and 25 ohm times that change is about 5 ps even with an ideal switch. The target protects distortion, and the bench reads an SNDR of 51 to 57 dB on a 238 MHz tone at the four corners, far above the 40 dB that the budget needs. The target stays open as a budget figure.
+**Input-dependent tracking time constant.** The architecture's target is below 5 ps, and the bench reads 9.2 ps at tt and up to 11.9 ps at ss_cold (track_hold bench, commit e7ea4a4; 7.4 and 10.3 ps on the first cut, before the Miller dummies joined the hold node). With a linear 2.2 pF load the same switch gives 0.9 to 5.2 ps. The rest comes from the preamplifier gates, whose capacitance peaks when a pair is near balance, and 25 ohm times that change is about 5 ps even with an ideal switch. The target protects distortion, and the bench reads an SNDR of 53.9 to 60.1 dB on a 238 MHz tone at the four corners with clock_gen's TRK, far above the 40 dB that the budget needs. The target stays open as a budget figure.
 
 **Miller feedback from the preamplifiers.** With the track phase lengthened, a held sample still kept 6 % of the one before at ss_hot, and most of it appeared after the hold edge. The held value drifted back by 17 mV of a 600 mV step before the strobe, while the preamplifier outputs were still settling (front-end scratch deck, ss_hot, schematic). The drain overlap of each input device carries that settling into the floating hold node. With the preamplifier outputs held by large capacitors the share fell to 0.6 %, and with a linear 2.2 pF load in place of the preamplifiers to 1 %. Each preamplifier now has a dummy NMOS on each input whose source and drain both sit on the opposite output, which cancels the overlap. The held share is then -1.4 % at tt, 2.5 % at ss_hot, 0.1 % at ss_cold and -0.5 % at ff_cold (front_end bench, extracted slice). A dummy of 20 um, whose overlap equals that of a 40 um input device, left 3.8 % at ss_hot on the extracted slice, because the drawn outputs carry more capacitance and settle later, so the dummies are 30 um.
 
@@ -74,6 +81,35 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Every code one sample late.** The d_cosim model of the encoder had no delay, so it took XSPICE's default of 1 ns, and D changed after the reader's instant at the hold edge plus two periods. Every ramp transition appeared one sample late. The model now carries a 10 ps clock-to-output delay, and the ramp prints its middle and end transitions.
 
+## Corner sines
+
+`make -j4 sine-corners` ran the agree bench's transistor half at three corners and an 11.7 MHz tone at tt, on commit 7603274 with the extracted slice before its offset balancing. The sine at tt near Nyquist comes from CI (README). These are the references for the model.
+
+| Corner | Tone | SNDR | ENOB | Fitted amplitude |
+|---|---|---|---|---|
+| ss_hot | 238.28 MHz, bin 61 | 29.04 dB | 4.53 bits | 12.93 LSB |
+| ss_cold | 238.28 MHz, bin 61 | 30.81 dB | 4.83 bits | 13.55 LSB |
+| ff_cold | 238.28 MHz, bin 61 | 30.76 dB | 4.82 bits | 13.75 LSB |
+| tt | 11.72 MHz, bin 3 | 30.28 dB | 4.74 bits | 14.13 LSB |
+
+The first cut gave 27.12 dB and 8.6 LSB at ss_hot, and 26.20 dB and 8.4 LSB at ss_cold. A -1 dBFS tone is 14.26 LSB, so near Nyquist the converter now keeps 91 % of its input at ss_hot and 95 % at ss_cold. The T/H alone, with TRK and TRKB from clock_gen (track_hold bench, signoff sim at each corner, commit e7ea4a4), gives an SNDR of its held samples of 56.4 dB at tt, 53.9 dB at ss_hot, 60.1 dB at ss_cold and 59.3 dB at ff_cold, and a full-scale step that arrives at the start of tracking leaves 5.9, 22.5, 21.9 and 6.6 mV.
+
+## Crossings
+
+`make -k -j3 crossings` ran each block's short benches once at the seven crossings of `signoff/crossings/touvane.toml`, on commit 9c3fb18 with the extracted slice: the duty bench (dcc, clock_gen and their loads), the front_end bench (T/H, slices and clock_gen), the memory bench (slice and clock_gen at code 1111), the decision deck (slice at code 0000) and the offset bench with 5 mismatch samples. Every row that these benches carry was met at every crossing. The offset figures are a sigma of 5 samples only, so they show that the slice still works there and do not stand for the 30-sample row.
+
+| Crossing | Span (points) | Smallest step (points) | Nominal duty | Reset at 1111 | Held share | Stored decision move | Decision at 1111 | Decision at 0000 | Offset sigma, 5 samples |
+|---|---|---|---|---|---|---|---|---|---|
+| ff, 1.08 V, 125 C | 12.84 | 0.51 | 50.95 % | 724 ps | 1.97 % | 1.95 mV | 326 ps | 318 ps | 2.64 mV |
+| ss, bcs, 1.08 V, 125 C | 14.40 | 0.64 | 50.75 % | 697 ps | 2.09 % | 1.66 mV | 517 ps | 501 ps | 2.16 mV |
+| ff, wcs, 1.32 V, -40 C | 15.80 | 0.95 | 51.57 % | 653 ps | 0.97 % | 2.23 mV | 190 ps | 179 ps | 1.23 mV |
+| sf, 1.08 V, 125 C | 13.59 | 0.60 | 50.96 % | 709 ps | 1.44 % | 1.91 mV | 399 ps | 393 ps | 2.00 mV |
+| sf, 1.08 V, -40 C | 15.62 | 0.74 | 50.86 % | 670 ps | 0.87 % | 1.71 mV | 350 ps | 342 ps | 1.32 mV |
+| fs, 1.08 V, 125 C | 14.06 | 0.71 | 50.84 % | 702 ps | 2.26 % | 1.67 mV | 400 ps | 389 ps | 2.26 mV |
+| fs, 1.08 V, -40 C | 16.43 | 0.86 | 50.75 % | 657 ps | 0.37 % | 2.04 mV | 343 ps | 335 ps | 1.31 mV |
+
+The smallest span is 12.84 points, fast and hot at low supply, where the restoring inverter is fastest against a starved current that depends on the supply. The whole converter was not run at the crossings, so the ramp's end transitions there are not measured.
+
 ## Drawn slice
 
 **Wire load broke the reset.** The first drawing brought every gate down and every source and drain up into channels of Metal3 tracks joined by Metal4 verticals. It carried 28.3 fF on XM, 23.8 fF on XP and 13.8 fF on PW, and the extracted slice decided a 12.5 mV input wrong after an opposite full-scale sample at tt, ss_hot and ss_cold (slice decision deck). The 4.5 fF between XM and XP acts as a dynamic offset on a latch that regenerates from its reset level. The latch core is now drawn mirror-symmetric with XP and XM in Metal1 and Metal2 only, which leaves 5.65 and 5.91 fF, and the slice decides in 558 ps at ss_hot on the extracted netlist.
@@ -83,6 +119,8 @@ Each note is a failure met while designing, with its cause and the fix that went
 **An input column beside an output.** With the quad's Metal3 columns 600 nm apart, the INN column ran 23 um beside PN, which gave 4.6 fF from INN to PN against 1.1 fF to PP and over-neutralised one side of the Miller dummies. The columns now stand 900 nm apart, mirrored, with each reference between its input and the outputs, and INN sees 1.4 fF to PN and 1.0 fF to PP.
 
 **Notches and islands in DRC.** Via pads of 290 nm on 200 nm Metal2 wires left notches wherever two vias sat within 0.21 um (M2.b), a lone stacked via left a Metal2 pad under 0.144 um2 (M2.d), and gate pads of 260 by 290 nm fell under the Metal1 area minimum (M1.d). Metal2 and Metal3 wires are now as wide as the pads, a 520 nm pad sits under every lone stacked via, and gate pads are 290 by 330 nm. Gate contacts between two diffusion strips also left 0.05 um of Metal2 space at 0.13 um length, so gates leave their devices through a poly bar on the side away from the straps.
+
+**Offset from one-sided coupling.** The drawn slice read -1.54 mV at tt and -3.89 mV at ss_hot with no mismatch, against +0.02 and -0.68 mV on the schematic (offset bench, position 31). The CLKC wire ran beside the IP load column and put 0.85 fF on IP alone, which was most of it. Averaging that one extracted capacitor with its counterpart moved tt to -0.02 mV. CLKC now runs down the axis on Metal4, the two inner latch columns are flipped so that each latch output has one LT strip beside it, the input quad is reordered so that each row mirrors itself, and TS rises on both sides of the pair. The extracted slice then reads -0.06 mV at tt and -1.04 mV at ss_hot. The rest at ss_hot is the PW line, which couples 0.07 fF more onto XP than onto XM. A latch at ss_hot is that sensitive to charge kicked onto one node at the end of reset, so that such a line belongs on the axis.
 
 **Taller dummies shorted the loads.** Widening the Miller dummies to 30 um in two fingers made them 3 um taller, and their strap landed on the VDD end of the preamplifier loads (LVS). Three fingers of 10 um keep the old height.
 
