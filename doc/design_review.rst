@@ -147,7 +147,8 @@ or in a long run, and *schedule* means CI time.
      - risks CI
      - The row moved to a memory bench of its own, which lists the figure in
        its as_printed.
-     - memory bench at every corner (1.6 to 2.1 mV, extracted slice).
+     - memory bench at every corner (1.6 to 2.2 mV, extracted slice, CI run
+       of commit 9c3fb18).
    * - V2
      - The comparator needed about 0.6 ns of reset at ss_hot, because its
        reset pulse started about 150 ps after CLKC fell, and code 1111
@@ -157,8 +158,8 @@ or in a long run, and *schedule* means CI time.
        clock edge. A project row holds a 12.5 mV input after an opposite
        full-scale sample, with clock_gen at code 1111, at every corner.
      - memory bench, row longest_code_decision: no wrong decision at any
-       corner on the extracted slice, resolved in 724 ps at ss_hot and
-       306 ps at tt.
+       corner on the extracted slice, resolved in 537 ps at ss_hot and
+       291 ps at tt (CI run of commit 9c3fb18).
    * - V3
      - The track phase was 374 ps at ss_hot against 600 ps, and the T/H was
        never run with the real TRK there.
@@ -180,9 +181,9 @@ or in a long run, and *schedule* means CI time.
      - Time points were measured on the 20 ns window, the ramp's over-range
        is 1.5 LSB, the converter decks run at a relative tolerance of 2e-3,
        and the two configurations start side by side.
-     - design notes, Run time. The aim of 20 minutes is not met; the
-       extracted slice's finger-by-finger devices cost more than the levers
-       saved.
+     - design notes, Run time. The aim of 20 minutes is not met: the
+       clean-clone run took 2,963 s, because the extracted slice's
+       finger-by-finger devices cost more than the levers saved.
    * - V6
      - The slice benches clocked the comparator with 30 ps edges.
      - risks offset_sigma and the decision rows
@@ -253,7 +254,8 @@ or in a long run, and *schedule* means CI time.
      - The share is a linear gain loss of about 0.5 dB near Nyquist. The
        dummies were sized on the extracted slice over four corners, and the
        model is to carry the share per corner.
-     - front_end bench (2.5 % at ss_hot, -1.4 % at tt, extracted slice);
+     - front_end bench (2.5 % at ss_hot, 1.5 % at tt, extracted slice, CI
+       run of commit 9c3fb18);
        make sine-corners.
    * - W3
      - The reset margin at code 1111 was shown with an ideal clock, while

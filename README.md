@@ -25,29 +25,32 @@ Every block is a hand-written ngspice subcircuit in `cells/`. The preamplifier a
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` on commit 29faefd, on an 8-core machine, which took 2,568 s of wall time. Every figure is from the schematic: no block is drawn yet. The table follows `build/signoff/touvane/spec/table.md` of that run, which `signoff run` writes.
+The figures below are from one clean-clone run of `.ci/run` on commit 9c3fb18, on an 8-core machine, which took 2,963 s of wall time. The commits after it change documents and the text of the open items only. In every converter bench the slices are the extracted netlist of the drawn slice, and the track-and-hold, ladder, bias and clock blocks are their schematics with estimated wire loads. signoff writes "met on the schematic" for such a mixed run. The slice's own row is on its extracted netlist alone. The table follows `build/signoff/touvane/spec/table.md` and `build/signoff/slice/spec/table.md` of that run.
 
 | Row of the specification | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Offset sigma of preamp plus latch at 1.08 V | at most 3 mV | 2.07 mV | ss_hot, 30 samples | met |
+| Offset sigma of preamp plus latch at 1.08 V | at most 3 mV | 2.69 mV | ss_hot, 30 samples | met |
 | Decision time at the trimmed code, 12.5 mV | at most 700 ps | | | open, needs the trim search |
-| Trim span over the 16 codes | at least 12 points | 13.19 points | ff_cold | met |
-| Smallest step between adjacent codes | at least 0 points | 0.54 points | ss_hot | met |
-| Duty cycle at code 0000 | 48 to 52 % | 51.67 % | ff_cold | met |
+| Decision time of the extracted slice alone | at most 700 ps | 527.5 ps | ss_hot | met, slice configuration |
+| Trim span over the 16 codes | at least 12 points | 13.13 points | ff_cold | met |
+| Smallest step between adjacent codes | at least 0 points | 0.44 points | ss_hot | met |
+| Duty cycle at code 0000 | 48 to 52 % | 51.47 % | ff_cold | met |
 | Missing codes on the slow ramp | 0 | 0 | every corner | met |
-| Largest code error on the slow ramp | at most 1 LSB | 1 LSB | every corner | met |
-| Power from 1.2 V, ladder in, encoder out | at most 24 mW | 14.82 mW | tt | met |
-| ENOB of the transistors, 128 samples, -1 dBFS | at least 4.3 bits | 4.69 bits | tt | met |
+| Largest code error on the slow ramp | at most 1 LSB | 1 LSB | tt, ff_cold | met |
+| Power from 1.2 V, ladder in, encoder out | at most 24 mW | 14.93 mW | tt | met |
+| ENOB of the transistors, 128 samples, -1 dBFS | at least 4.3 bits | 4.72 bits | tt | met |
 | Model against transistor SNDR | at most 1.5 dB | | | open, no model yet |
 | ENOB on the model after trim | at least 4.3 bits | | | open, no model yet |
 | DNL yield of 200 model instances | at least 95 % | | | open, no model yet |
 | Encoder bench, reset test and flow rows | | | | open, not built yet |
-| Strobe after the hold edge (project's own) | at least 900 ps | 1122 ps | ff_cold | met |
-| Move of a stored decision in reset (project's own) | at most 120 mV | 4.35 mV | ff_cold | met |
+| Strobe after the hold edge (project's own) | at least 900 ps | 1155 ps | ff_cold | met |
+| Move of a stored decision in reset (project's own) | at most 120 mV | 2.24 mV | ff_cold | met |
+| 12.5 mV after full scale at code 1111 (project's own) | 0 wrong | 0 | every corner | met |
+| Share of the previous sample at the strobe (project's own) | at most 3 % | 2.49 % | ss_hot | met |
 
-The verdict of that run was SIGNOFF OPEN: every row that failed stands in `signoff/pending`, with the parts of the specification that are not built yet (the model, the trim procedure, the encoder's bench and flow, the drawn slice and the planted faults). The stretch row of 4.6 bits on the model is not measured yet.
+The slice's configuration signs off: its last line was SIGNOFF PASS, with no DRC error, an LVS match and its planted layout fault caught. The converter's verdict was SIGNOFF OPEN. Every row that failed stands in `signoff/pending`, with the parts of the specification that are not built yet (the model, the trim procedure, the encoder's bench and flow, and two of the four planted faults). Its planted dcc fault was caught. The stretch row of 4.6 bits on the model is not measured yet.
 
-The transistor sine run converted a 238.28 MHz tone at 29.99 dB SNDR. With 128 coherent samples at 500 MS/s the tone must sit on an odd bin, and bin 61 is the one nearest 241 MHz. The slow ramp runs 3 LSB beyond each end of the full scale, and at every corner its first code was 0 and its last 31, with no wrap.
+The transistor sine run converted a 238.28 MHz tone at 30.20 dB SNDR, with a fitted amplitude of 13.91 LSB against 14.26 LSB at -1 dBFS. With 128 coherent samples at 500 MS/s the tone must sit on an odd bin, and bin 61 is the one nearest 241 MHz. The same tone gave 4.53 bits at ss_hot, 4.83 bits at ss_cold and 4.82 bits at ff_cold (`make sine-corners` on commit 7603274, before the slice's offset balancing; design notes, Corner sines). The slow ramp runs 1.5 LSB beyond each end of the full scale, and at every corner its first code was 0 and its last 31, with no wrap. Its first, middle and last transitions lay at -373.4, +1.6 and +376.6 mV at tt, ss_hot and ss_cold, and at -379.6, +1.6 and +382.9 mV at ff_cold, read on a grid of 6.25 mV.
 
 ## Use
 

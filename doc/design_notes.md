@@ -16,7 +16,7 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Preamplifier tail current.** One 10 um finger of a 10/1 um device carries 112.6 uA where the 5 um reference finger scales to 98.7 uA. The tails therefore use two 5 um fingers, like the reference in preamp_bias.
 
-**Short reset at ss_hot.** The comparator needed CLKC low for about 0.6 ns at ss_hot, because its reset pulse started about 150 ps after CLKC fell, through the local CLKB inverter and a NAND with a 1 um series pull-down. PW is now pulled down through one NMOS whose source is CLKC itself, so it follows the clock edge down, and a weak PMOS on CLKB only holds it high in evaluation. With a 30 ps clock the decision deck then resolved a 12.5 mV input after an opposite full-scale sample with 400 ps of reset (539 ps at ss_hot, schematic), where the first cut failed below 450 ps. With the converter's CLKC edges and the extracted slice the memory bench at code 1111 decides correctly at every corner, in 724 ps at ss_hot against 306 ps at tt.
+**Short reset at ss_hot.** The comparator needed CLKC low for about 0.6 ns at ss_hot, because its reset pulse started about 150 ps after CLKC fell, through the local CLKB inverter and a NAND with a 1 um series pull-down. PW is now pulled down through one NMOS whose source is CLKC itself, so it follows the clock edge down, and a weak PMOS on CLKB only holds it high in evaluation. With a 30 ps clock the decision deck then resolved a 12.5 mV input after an opposite full-scale sample with 400 ps of reset (539 ps at ss_hot, schematic), where the first cut failed below 450 ps. With the converter's CLKC edges and the extracted slice the memory bench at code 1111 decides correctly at every corner, in 537 ps at ss_hot against 291 ps at tt (CI run of commit 9c3fb18). Before the slice's matched nets were balanced it took 724 ps at ss_hot, which shows how little margin the longest code leaves there.
 
 **Reset stacks with CLKC on their gates.** The first attempt at a reset that starts with CLKC put CLKC on the upper device of a series PMOS stack beside each latch node and on the outer devices of a three-device equaliser. The stacks were half as strong as the single devices they replaced, and their gates slowed the rise of E1, so the latch nodes kept about 20 mV of the previous decision at the end of the pulse and even 600 ps of reset failed at ss_hot (decision deck with a 30 ps clock, schematic). We went back to single devices driven by PW and moved the fix to PW's pull-down.
 
@@ -63,7 +63,7 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Input-dependent tracking time constant.** The architecture's target is below 5 ps, and the bench reads 9.2 ps at tt and up to 11.9 ps at ss_cold (track_hold bench, commit e7ea4a4; 7.4 and 10.3 ps on the first cut, before the Miller dummies joined the hold node). With a linear 2.2 pF load the same switch gives 0.9 to 5.2 ps. The rest comes from the preamplifier gates, whose capacitance peaks when a pair is near balance, and 25 ohm times that change is about 5 ps even with an ideal switch. The target protects distortion, and the bench reads an SNDR of 53.9 to 60.1 dB on a 238 MHz tone at the four corners with clock_gen's TRK, far above the 40 dB that the budget needs. The target stays open as a budget figure.
 
-**Miller feedback from the preamplifiers.** With the track phase lengthened, a held sample still kept 6 % of the one before at ss_hot, and most of it appeared after the hold edge. The held value drifted back by 17 mV of a 600 mV step before the strobe, while the preamplifier outputs were still settling (front-end scratch deck, ss_hot, schematic). The drain overlap of each input device carries that settling into the floating hold node. With the preamplifier outputs held by large capacitors the share fell to 0.6 %, and with a linear 2.2 pF load in place of the preamplifiers to 1 %. Each preamplifier now has a dummy NMOS on each input whose source and drain both sit on the opposite output, which cancels the overlap. The held share is then -1.4 % at tt, 2.5 % at ss_hot, 0.1 % at ss_cold and -0.5 % at ff_cold (front_end bench, extracted slice). A dummy of 20 um, whose overlap equals that of a 40 um input device, left 3.8 % at ss_hot on the extracted slice, because the drawn outputs carry more capacitance and settle later, so the dummies are 30 um.
+**Miller feedback from the preamplifiers.** With the track phase lengthened, a held sample still kept 6 % of the one before at ss_hot, and most of it appeared after the hold edge. The held value drifted back by 17 mV of a 600 mV step before the strobe, while the preamplifier outputs were still settling (front-end scratch deck, ss_hot, schematic). The drain overlap of each input device carries that settling into the floating hold node. With the preamplifier outputs held by large capacitors the share fell to 0.6 %, and with a linear 2.2 pF load in place of the preamplifiers to 1 %. Each preamplifier now has a dummy NMOS on each input whose source and drain both sit on the opposite output, which cancels the overlap. The held share is then 1.5 % at tt, 2.5 % at ss_hot, 0.1 % at ss_cold and 0.5 % at ff_cold in magnitude (front_end bench, extracted slice, CI run of commit 9c3fb18), and it changes sign between ss_hot and tt. A dummy of 20 um, whose overlap equals that of a 40 um input device, left 3.8 % at ss_hot on the extracted slice, because the drawn outputs carry more capacitance and settle later, so the dummies are 30 um.
 
 **Held common mode below the input.** The held value sits 22 to 41 mV below the input (track_hold bench), because the NMOS dummy's gate stops at VDD and forms almost no channel above about 0.8 V, so it cancels only overlap charge. This lowers the preamplifier input common mode and tightens the ss_cold headroom of the end comparators (review finding R5).
 
@@ -78,6 +78,8 @@ Each note is a failure met while designing, with its cause and the fix that went
 **Operating point at ss_cold.** The ramp deck's operating point diverged to NaN at ss_cold, through gmin and source stepping, because the hold nodes and the boost capacitors of the track-and-hold have no DC path while it holds. The converter decks now set rshunt to 1 Tohm, which gave a converged operating point at ss_cold and loads each node with 1 pA a volt.
 
 **Reference feeds shrink the thresholds.** The ladder was 889 ohm at tt, and the benches feed it through 10 ohm from each reference, so the thresholds stepped by 24.45 mV instead of 25 mV and the end thresholds sat 8 mV inside their ideal places (ramp deck, tt). The ladder is now 32 segments of rppd 5 um by 1.6 um, about 3.1 kohm, which leaves 2.4 mV at the ends (DC sweep of the preamplifiers at positions 1 and 31, tt). The preamplifier's own balance against the held common mode moves the end thresholds by less than 2 mV at every corner in the same sweep, and the T/H's level-dependent pedestal widens the held full scale by about 1 %. The offset and decision decks take their thresholds from the tap voltages, so the feeds do not bias those figures.
+
+**End thresholds at ff_cold.** With the 3.1 kohm ladder the ramp's end transitions lie at -373.4 and +376.6 mV at tt, ss_hot and ss_cold, within a quarter LSB of their places on the ramp's 6.25 mV grid. At ff_cold they lie at -379.6 and +382.9 mV, so the upper one is between 4.7 and 11 mV beyond its place (ramp bench, CI run of commit 9c3fb18). The code error there is still 1 LSB. The cause has not been run down yet. The T/H's pedestals at ff_cold differ by 3.3 mV between the two ends of the input range (track_hold bench), which is the wrong sign to explain it, so the slices' end offsets at 1.32 V are the next thing to measure. This stays open.
 
 **Every code one sample late.** The d_cosim model of the encoder had no delay, so it took XSPICE's default of 1 ns, and D changed after the reader's instant at the hold edge plus two periods. Every ramp transition appeared one sample late. The model now carries a 10 ps clock-to-output delay, and the ramp prints its middle and end transitions.
 
@@ -126,15 +128,21 @@ The smallest span is 12.84 points, fast and hot at low supply, where the restori
 
 ## Run time
 
-One time point of the whole converter costs about 120 ms on one core at tt, with about 1,900 PSP transistors and 190 rppd resistors, and the converter options take about 56 time points a nanosecond (20 ns of the ramp deck: 1,112 points in 143 s). The benches' single runs at tt, each on one core of a shared machine, were as follows.
+The levers of the plan were first measured on 20 ns of the ramp deck at tt (the first cut's window), by the number of time points, which does not depend on the load of the machine. The base options took 1,310 time points, of which 311 were rejected. A relative tolerance of 2e-3 took 1,007 and gave the same 128 codes of the sine at tt as the default (two whole sine runs side by side, 35 against 42 minutes). A charge tolerance of 1 pC took 587 but moved the D edges by 30 ps and changed one code of the window, so it was not taken. trtol of 15, abstol of 0.1 nA and vntol of 10 uV left the count unchanged. The over-range of the ramp went from 3 to 1.5 LSB at each end, 140 samples against 152. The comparator lost one transistor with its new reset pulse, and moving its clock phases into clock_gen would change its ports, so that lever was left for later.
 
-| Bench | One run at tt | Runs in CI |
-|---|---|---|
-| offset | about 12 s a sample | 120 (30 samples at four corners) |
-| decision | 10.6 s | 4 |
-| duty | 69 s | 4 |
-| track_hold | 6.9 to 9.9 min | none, it holds no row and runs with signoff sim |
-| ramp | 44.8 min (42.5 CPU-minutes) | 4 |
-| agree | 38.4 min (36.5 CPU-minutes) | 1 |
+The drawn slice costs more than it saved. Magic writes every finger as its own device, so the extracted slice has 86 devices against 58 on the schematic, and the whole converter about 870 more.
 
-That is about 240 CPU-minutes, the whole of what CI aims at. The clean-clone run of commit 29faefd took 2,568 s of wall time on 8 cores, and CI's wall time is set by the longest ramp, because every run takes one core of eight. On a machine with two cores the same runs would take over two hours. The comparator, at 45 transistors with its own reset pulse and clock inverters, is most of the cost, so a leaner comparator or a shared reset pulse is the first step to take before the corner work adds runs.
+The clean-clone run of `.ci/run` on commit 9c3fb18 took 2,963 s of wall time on 8 cores, against the aim of 20 minutes. The two configurations ran side by side. CI's wall time is set by the longest ramp, which started about five minutes into the run. For most of the run only the five long runs were left, and three cores were idle; the crossing runs of `make crossings` used them, at a lower priority, from the 13th minute on. Each bench's runs took the following minutes of one core, from the time stamps of their run folders.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | Runs |
+|---|---|---|---|---|---|
+| offset | 9.5 | 7.6 | 8.3 | 9.8 | 30 samples a corner, 0.3 to 0.4 min each |
+| decision | | 0.3 | | | ss_hot only |
+| memory | 0.7 | 0.6 | 0.7 | 0.9 | 1 |
+| front_end | 2.6 | 2.8 | 4.1 | 2.4 | 1 |
+| duty | 1.6 | 1.6 | 1.7 | 1.7 | 1 |
+| ramp | 40.9 | 36.3 | 39.6 | 42.8 | 1 |
+| agree | 40.2 | | | | 1 |
+| slice decision | 0.4 | 0.5 | 0.4 | 0.6 | 1, slice configuration |
+
+That is about 260 CPU-minutes. The planted faults took 98 s in the converter's configuration and 9 s in the slice's. On a machine with two cores the same runs would take over two hours, which is over CI's limit. The next levers are an extracted netlist of our own with each device's fingers merged back into one instance, which signoff accepts when it matches the schematic and keeps at least half of Magic's capacitance, and clock phases shared by all comparators.
