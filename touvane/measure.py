@@ -26,6 +26,11 @@ def _finite_vector(values, name, minimum_length):
     return vector
 
 
+def _check_signal_bin(signal_bin, count):
+    if int(signal_bin) != signal_bin or not 0 < signal_bin < count // 2:
+        raise MeasurementError(f"signal bin {signal_bin} is not inside 1..{count // 2 - 1}")
+
+
 def coherent_sndr_db(values, signal_bin):
     """SNDR of a coherently sampled tone, with no window.
 
@@ -33,8 +38,7 @@ def coherent_sndr_db(values, signal_bin):
     """
     samples = _finite_vector(values, "samples", 8)
     count = samples.size
-    if int(signal_bin) != signal_bin or not 0 < signal_bin < count // 2:
-        raise MeasurementError(f"signal bin {signal_bin} is not inside 1..{count // 2 - 1}")
+    _check_signal_bin(signal_bin, count)
     if math.gcd(int(signal_bin), count) != 1:
         raise MeasurementError(f"signal bin {signal_bin} shares a factor with {count} samples")
 
@@ -56,8 +60,7 @@ def coherent_amplitude(values, signal_bin):
     """
     samples = _finite_vector(values, "samples", 8)
     count = samples.size
-    if int(signal_bin) != signal_bin or not 0 < signal_bin < count // 2:
-        raise MeasurementError(f"signal bin {signal_bin} is not inside 1..{count // 2 - 1}")
+    _check_signal_bin(signal_bin, count)
     phase = 2 * np.pi * signal_bin * np.arange(count) / count
     basis = np.column_stack((np.ones(count), np.cos(phase), np.sin(phase)))
     (_, cosine, sine), *_ = np.linalg.lstsq(basis, samples, rcond=None)
