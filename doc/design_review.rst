@@ -50,7 +50,10 @@ or in a long run, and *schedule* means CI time.
      - The delayed path carries a fixed lag of half a unit and drives the
        lower NMOS of the NAND.
      - duty bench prints the signed skew at code 0000 and min_step_pts at
-       every corner.
+       every corner. With the delayed clock moved back to the upper NMOS the
+       span fell by at most 0.6 points and no row failed (duty bench at tt,
+       ss_hot and ff_cold, schematic, commit 6e46e9c), so no row guards the
+       order of the stack, and the planted dcc fault swaps trim bits instead.
    * - R4
      - A strobe 150 to 300 ps after the hold edge sees a preamplifier still
        carrying part of the previous sample.
