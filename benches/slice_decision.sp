@@ -36,17 +36,8 @@ CHN HN 0 2.5p
 * slice at position 1, taps T1 and T31
 XDUT HP HN T1 T31 CLKC Q QB VBN vdd 0 slice
 
-* stand-in for the clock tree, strobes at 1 ns plus 2 ns steps
-* A kit inverter gives the CLKC pin the edges of the converter's tree. Its source is
-* inverted and 60 ps early, about the inverter's delay, so the strobes stay where they were.
-VCK ck 0 pulse({vdd} 0 0.925n 30p 30p 970p 2n)
-RCK ck ckin 50
-XCKP CLKC ckin vdd vdd sg13_lv_pmos w=1.65u l=0.13u
-* rising edge of the tree, about 180 ps at ss_hot
-XCKN CLKC ckin 0 0 sg13_lv_nmos w=1.05u l=0.13u
-* falling edge of the tree, about 220 ps at ss_hot with the reset pulse discharging into the pin
-Cwire_clkc CLKC 0 5f
-* a thirty-first of the wire across the array
+* stand-in for the clock tree, kit inverter with the bank's edges
+.include $ROOT/benches/clock_pin.spice
 
 * encoder input and route, estimate
 CQ Q 0 5f

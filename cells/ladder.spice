@@ -2,8 +2,8 @@
 
 .subckt ladder VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VSS
 
-* 32 equal segments, about 110 ohm each, 0.11 mA from 0.4 V
-* The 10 ohm reference feeds drop a share of 20 ohm in the whole ladder, so a 3.5 kohm ladder
+* 32 equal segments, about 98 ohm each, 0.13 mA from 0.4 V
+* The 10 ohm reference feeds drop a share of 20 ohm in the whole ladder, so a 3.1 kohm ladder
 * keeps the end thresholds within 2.4 mV of their places. The middle tap is then about 0.9 kohm,
 * which settles a preamp kick in about 0.3 ns, well inside the 1.1 ns before the strobe.
 XR1 T1 VREFN VSS rppd w=5u l=1.6u b=0
