@@ -25,7 +25,7 @@ Every block is a hand-written ngspice subcircuit in `cells/`. The preamplifier a
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` on commit 9c3fb18, on an 8-core machine, which took 2,963 s of wall time. The commits after it change documents, the text of the open items, and one shared check in the measurement code that the tests cover. In every converter bench the slices are the extracted netlist of the drawn slice, and the track-and-hold, ladder, bias and clock blocks are their schematics with estimated wire loads. signoff writes "met on the schematic" for such a mixed run. The slice's own row is on its extracted netlist alone. The table follows `build/signoff/touvane/spec/table.md` and `build/signoff/slice/spec/table.md` of that run.
+The figures below are from one clean-clone run of `.ci/run` on commit 9c3fb18, on an 8-core machine, which took 2,963 s of wall time. The commits after it change documents, the text of the open items, one shared check in the measurement code that the tests cover, and the slice benches' clock-pin driver, which moved into one included file; decision at ss_hot, offset at tt and the slice's decision at ss_hot were run again after that move and printed the same figures. In every converter bench the slices are the extracted netlist of the drawn slice, and the track-and-hold, ladder, bias and clock blocks are their schematics with estimated wire loads. signoff writes "met on the schematic" for such a mixed run. The slice's own row is on its extracted netlist alone. The table follows `build/signoff/touvane/spec/table.md` and `build/signoff/slice/spec/table.md` of that run.
 
 | Row of the specification | Limit | Worst | Where | Status |
 |---|---|---|---|---|

@@ -134,15 +134,15 @@ The drawn slice costs more than it saved. Magic writes every finger as its own d
 
 The clean-clone run of `.ci/run` on commit 9c3fb18 took 2,963 s of wall time on 8 cores, against the aim of 20 minutes. The two configurations ran side by side. CI's wall time is set by the longest ramp, which started about five minutes into the run. For most of the run only the five long runs were left, and three cores were idle; the crossing runs of `make crossings` used them, at a lower priority, from the 13th minute on. Each bench's runs took the following minutes of one core, from the time stamps of their run folders.
 
-| Bench | tt | ss_hot | ss_cold | ff_cold | Runs |
-|---|---|---|---|---|---|
-| offset | 9.5 | 7.6 | 8.3 | 9.8 | 30 samples a corner, 0.3 to 0.4 min each |
-| decision | | 0.3 | | | ss_hot only |
-| memory | 0.7 | 0.6 | 0.7 | 0.9 | 1 |
-| front_end | 2.6 | 2.8 | 4.1 | 2.4 | 1 |
-| duty | 1.6 | 1.6 | 1.7 | 1.7 | 1 |
-| ramp | 40.9 | 36.3 | 39.6 | 42.8 | 1 |
-| agree | 40.2 | | | | 1 |
-| slice decision | 0.4 | 0.5 | 0.4 | 0.6 | 1, slice configuration |
+| Bench | tt | ss_hot | ss_cold | ff_cold | Runs | Budget a run (architecture) |
+|---|---|---|---|---|---|---|
+| offset | 9.5 | 7.6 | 8.3 | 9.8 | 30 samples a corner, 0.3 to 0.4 min each | 0.2 min a sample |
+| decision | | 0.3 | | | ss_hot only | 4 min, as a command with the trim search |
+| memory | 0.7 | 0.6 | 0.7 | 0.9 | 1 | 1 min |
+| front_end | 2.6 | 2.8 | 4.1 | 2.4 | 1 | none, a bench added since |
+| duty | 1.6 | 1.6 | 1.7 | 1.7 | 1 | 2 min |
+| ramp | 40.9 | 36.3 | 39.6 | 42.8 | 1 | 18 min |
+| agree | 40.2 | | | | 1 | 22 min |
+| slice decision | 0.4 | 0.5 | 0.4 | 0.6 | 1, slice configuration | 3 min of wall time for the configuration |
 
-That is about 260 CPU-minutes. The planted faults took 98 s in the converter's configuration and 9 s in the slice's. On a machine with two cores the same runs would take over two hours, which is over CI's limit. The next levers are an extracted netlist of our own with each device's fingers merged back into one instance, which signoff accepts when it matches the schematic and keeps at least half of Magic's capacitance, and clock phases shared by all comparators.
+That is about 260 CPU-minutes. The ramp and the sine take about twice their budgets, the offset samples half as long again as theirs, and the other benches fit. The planted faults took 98 s in the converter's configuration and 9 s in the slice's. On a machine with two cores the same runs would take over two hours, which is over CI's limit. The next levers are an extracted netlist of our own with each device's fingers merged back into one instance, which signoff accepts when it matches the schematic and keeps at least half of Magic's capacitance, and clock phases shared by all comparators.
