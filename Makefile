@@ -3,17 +3,19 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 # crossings and corner sines, outside CI
 CROSSINGS := ff_hot_low ss_bcs ff_wcs sf_hot sf_cold fs_hot fs_cold
-CROSSING_BENCHES := duty memory decision front_end offset
+CROSSING_BENCHES := duty memory resolve front_end offset
 CROSSING_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b).$(c).txt))
 SINE_RUNS := build/sines/agree.ss_hot.txt build/sines/agree.ss_cold.txt build/sines/agree.ff_cold.txt \
 	build/sines/low.tt.txt
 
-.PHONY: all rtl banks layout test pytest signoff convert crossings sine-corners clean
+.PHONY: all rtl model banks layout test pytest signoff convert convert-transistors logic flow datasheet \
+	crossings sine-corners clean
 
 all: rtl
 
@@ -22,6 +24,22 @@ rtl: build/rtl/encoder.vvp
 build/rtl/encoder.vvp: rtl/encoder.sv rtl/encoder_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s encoder_cosim $^
+
+# the converter model and the encoder's logic bench, Verilator binaries
+VERILATE := verilator --binary -Wall -Wno-DECLFILENAME -CFLAGS -O2 -j 2
+MODEL_PACKAGE := model/touvane_model_pkg.sv
+# The bench links the model's copy of the Verilator runtime, which halves its build.
+MODEL_RUNTIME := $(addprefix $(CURDIR)/build/model/touvane_model.obj/,verilated.o verilated_threads.o verilated_timing.o)
+
+model: build/model/touvane_model build/model/logic_bench
+
+build/model/touvane_model: $(MODEL_PACKAGE) model/touvane_model.sv rtl/encoder.sv
+	mkdir -p build/model
+	$(VERILATE) --top-module touvane_model --Mdir build/model/touvane_model.obj -o ../touvane_model $^
+
+build/model/logic_bench: $(MODEL_PACKAGE) model/logic_bench.sv rtl/encoder.sv build/model/touvane_model
+	$(VERILATE) --top-module logic_bench --Mdir build/model/logic_bench.obj -o ../logic_bench \
+		-MAKEFLAGS VK_GLOBAL_OBJS= -LDFLAGS "$(MODEL_RUNTIME)" $(filter %.sv,$^)
 
 banks:
 	$(PYTHON) scripts/make_banks.py
@@ -34,10 +52,12 @@ pytest:
 layout:
 	mkdir -p build/layout doc
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_slice.py
+	signoff extract signoff/slice.toml slice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/slice.spice build/layout/slice.spice
 
 # every configuration, whole and side by side; the last line of each log is its verdict
 # The slice's configuration is light, so it takes two cores beside the converter's.
-signoff: rtl layout
+signoff: rtl layout model
 	mkdir -p build
 	status=0; \
 	for config in $(RUNS); do \
@@ -55,10 +75,28 @@ signoff: rtl layout
 
 test: rtl banks pytest signoff
 
-# the whole converter on a coherent tone at typical, codes and SNDR
-convert: rtl layout
-	signoff sim signoff/touvane.toml agree --corner tt
-	@cat build/signoff/touvane.sim.agree/spec/agree/tt/codes.txt
+# a tone near 241 MHz at typical on the model, calibrated by short transistor runs of the blocks
+convert: rtl layout model
+	signoff sim signoff/touvane.toml model --corner tt --samples 1 --out build/convert
+	@head -n 1 build/convert/spec/model/tt*/codes.txt
+
+# the whole converter in transistors on a coherent tone at typical, codes and SNDR
+convert-transistors: rtl layout model
+	signoff sim signoff/touvane.toml agree --corner tt --out build/convert-transistors
+	@cat build/convert-transistors/spec/agree/tt/codes.txt
+
+# the encoder's logic bench and its pass through the stock flow, as signoff runs them
+logic: rtl model
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic $(PYTHON) -m touvane.logic
+
+flow:
+	$(PYTHON) -m touvane.flow
+
+# datasheet plots and row table from a finished signoff run, RUN=build/signoff/touvane by default
+RUN ?= build/signoff/touvane
+datasheet:
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc/plots
 
 # each block's shortest bench at the crossings, one run a bench and crossing
 crossings: rtl layout $(CROSSING_RUNS)

@@ -15,7 +15,7 @@
 .param start=4
 .param tone={61 / (128 * period)}
 .param amplitude={0.2 * 10**(-1/20)}
-.param stop={(samples + start + 3) * period}
+.param stop={(samples + start + 4) * period}
 
 VINP INPSRC 0 sin({vcm} {amplitude} {tone})
 VINN INNSRC 0 sin({vcm} {-amplitude} {tone})
@@ -24,6 +24,10 @@ VINN INNSRC 0 sin({vcm} {-amplitude} {tone})
 
 .control
 save v(CLKSRC) v(D0) v(D1) v(D2) v(D3) v(D4)
+* The encoder's A devices make XSPICE cut trtol to 1 for the whole circuit. A trtol of 4 takes
+* a third fewer time points. At 7 the runs ended in "timestep too small" at tt and ff_cold,
+* with gear integration too.
+set xtrtol=4
 run
 linearize v(CLKSRC) v(D0) v(D1) v(D2) v(D3) v(D4)
 wrdata sine.txt v(CLKSRC) v(D0) v(D1) v(D2) v(D3) v(D4)

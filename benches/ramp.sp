@@ -11,7 +11,7 @@
 .param samples=140
 .param start=4
 .param span=0.875
-.param stop={(samples + start + 3) * period}
+.param stop={(samples + start + 4) * period}
 
 * differential ramp, 1.5 LSB beyond full scale at each end
 * It starts at the first counted hold edge and crosses 35 LSB in 140 samples, 4 a code.
@@ -22,6 +22,10 @@ VINN INNSRC 0 pwl(0 {vcm + span/4} {start * period} {vcm + span/4} {(start + sam
 
 .control
 save v(CLKSRC) v(INPSRC) v(INNSRC) v(D0) v(D1) v(D2) v(D3) v(D4) i(VDD) i(VREFP)
+* The encoder's A devices make XSPICE cut trtol to 1 for the whole circuit. A trtol of 4 takes
+* a third fewer time points. At 7 the runs ended in "timestep too small" at tt and ff_cold,
+* with gear integration too.
+set xtrtol=4
 run
 linearize v(CLKSRC) v(INPSRC) v(INNSRC) v(D0) v(D1) v(D2) v(D3) v(D4) i(VDD) i(VREFP)
 wrdata ramp.txt v(CLKSRC) v(INPSRC)-v(INNSRC) v(D0) v(D1) v(D2) v(D3) v(D4) i(VDD) i(VREFP)

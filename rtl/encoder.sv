@@ -1,8 +1,10 @@
 // Thermometer to binary encoder of the converter. Three-input majority voting
 // removes single bubbles, the voted code is cut to a one-hot line, and the
 // one-hot lines address a quasi-gray ROM, so a residual double line costs at
-// most one gray bit. The gray word is converted to offset binary and
-// registered on the rising edge of the comparator strobe clock.
+// most one gray bit. The gray word is registered on the rising edge of the
+// comparator strobe clock, and converted to offset binary and registered on the
+// next one, because voting, ROM and conversion together do not fit between the
+// latest decision and the next strobe at the slow corner.
 
 `timescale 1ps / 1ps
 
@@ -59,15 +61,22 @@ module encoder #(
         return result;
     endfunction
 
-    logic [BITS-1:0] binary;
-    assign binary = gray_to_binary(gray);
+    // gray register
+    logic [BITS-1:0] gray_registered;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gray_registered <= '0;
+        end else begin
+            gray_registered <= gray;
+        end
+    end
 
     // output register
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code <= '0;
         end else begin
-            code <= binary;
+            code <= gray_to_binary(gray_registered);
         end
     end
 

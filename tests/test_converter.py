@@ -52,4 +52,7 @@ def test_sampled_codes_keep_every_hold_read_inside_the_record():
     time = np.arange(0, 20e-9, 1e-12)
     bits = np.zeros((time.size, 5))
     held, _ = sampled_codes(time, clock(time), bits, 0.6, PERIOD, 1)
-    assert held == pytest.approx([3.5e-9, 5.5e-9, 7.5e-9, 9.5e-9, 11.5e-9, 13.5e-9, 15.5e-9], abs=2e-12)
+    holds = [3.5e-9 + n * PERIOD for n in range(8)]
+    inside = [hold for hold in holds if hold + LATENCY_PERIODS * PERIOD <= time[-1]]
+    assert len(inside) == 9 - LATENCY_PERIODS
+    assert held == pytest.approx(inside, abs=2e-12)

@@ -6,9 +6,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from touvane import calibrate
 from touvane.bench import report
 from touvane.converter import sampled_codes
 from touvane.measure import MeasurementError, coherent_amplitude, coherent_sndr_db, enob_bits, read_columns
+from touvane.model import run_model
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 2e-9
@@ -17,6 +19,7 @@ SAMPLES = 128
 # (11.7 MHz) as the low-frequency reference.
 SIGNAL_BIN = int(os.environ.get("TOUVANE_SIGNAL_BIN", "61"))
 START = 4
+AMPLITUDE = 0.4 * 10 ** (-1 / 20)
 FAILURE = re.compile(r"\berror\b|timestep too small|Message: Warning", re.IGNORECASE)
 
 
@@ -34,14 +37,33 @@ def write_deck(folder):
     return deck
 
 
-def run_spice(deck):
+def start_spice(deck):
+    output = open(deck.with_suffix(".log"), "w")
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+                            stderr=subprocess.STDOUT), output
+
+
+def finish_spice(deck, process, output):
+    process.wait()
+    output.close()
     log = deck.with_suffix(".log")
-    with open(log, "w") as output:
-        finished = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
-                                  stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if finished.returncode != 0 or FAILURE.search(text):
+    if process.returncode != 0 or FAILURE.search(text):
         raise MeasurementError(f"ngspice failed, see {log}")
+
+
+def model_codes(folder):
+    """The same tone through the noiseless model, calibrated by block runs at this corner.
+
+    The transistor run ties the trim to 0000, so the model runs at that code.
+    """
+    offset_run = calibrate.offsets(folder)
+    front = calibrate.front_end(folder)
+    noise_run = calibrate.noise(folder)
+    runs = [calibrate.timing(folder, code) for code in (0, calibrate.CODES - 1)]
+    table = [runs[0]["duty"]] * (calibrate.CODES - 1) + [runs[1]["duty"]]
+    params = calibrate.parameters(offset_run, front, noise_run, runs, table)
+    return run_model(params, 0, SAMPLES, folder, tone_bin=SIGNAL_BIN, amplitude_v=AMPLITUDE, noise=False)
 
 
 def transistor_codes(folder, vdd):
@@ -51,8 +73,22 @@ def transistor_codes(folder, vdd):
 
 
 def figures(folder, vdd):
-    run_spice(write_deck(folder))
+    # The block runs of the model go on while the converter runs, on a core of their own
+    # for about a third of its time.
+    deck = write_deck(folder)
+    process, output = start_spice(deck)
+    try:
+        model = model_codes(folder)
+    except BaseException:
+        process.kill()
+        output.close()
+        raise
+    finish_spice(deck, process, output)
     codes = transistor_codes(folder, vdd)
+    model_sndr = coherent_sndr_db(model, SIGNAL_BIN)
+    (folder / "model_codes.txt").write_text(
+        f"model codes of {SAMPLES} samples, tone in bin {SIGNAL_BIN}, SNDR {model_sndr:.2f} dB\n"
+        + " ".join(str(code) for code in model) + "\n")
     sndr = coherent_sndr_db(codes, SIGNAL_BIN)
     amplitude = coherent_amplitude(codes, SIGNAL_BIN)
     (folder / "codes.txt").write_text(
@@ -60,7 +96,9 @@ def figures(folder, vdd):
         f"fitted amplitude {amplitude:.2f} LSB\n"
         + " ".join(str(code) for code in codes) + "\n")
     return {"sndr_transistor_db": sndr, "enob_transistor_bits": enob_bits(sndr),
-            "amplitude_transistor_lsb": amplitude, "signal_bin": SIGNAL_BIN}
+            "amplitude_transistor_lsb": amplitude, "signal_bin": SIGNAL_BIN,
+            "sndr_model_db": model_sndr, "sndr_delta_db": abs(model_sndr - sndr),
+            "amplitude_model_lsb": coherent_amplitude(model, SIGNAL_BIN)}
 
 
 if __name__ == "__main__":

@@ -4,10 +4,10 @@ import numpy as np
 
 from touvane.measure import MeasurementError
 
-# Sample n is held at the falling CLK edge t(n), decided at the next strobe and
-# registered at the strobe after that, about 3.1 ns later. Reading at t(n) + 2 T
-# lands in the middle of the register's output period.
-LATENCY_PERIODS = 2
+# Sample n is held at the falling CLK edge t(n), decided at the next strobe, and
+# passes the encoder's gray and output registers at the two strobes after that,
+# about 5.1 ns later. Reading at t(n) + 3 T lands in the middle of the output period.
+LATENCY_PERIODS = 3
 
 
 def falling_edges(time, clock, level):

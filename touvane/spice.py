@@ -1,0 +1,84 @@
+"""Decks of the command benches: filled in, run by ngspice, their printed figures read back."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from touvane.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+FAILURE = re.compile(r"\berror\b|timestep too small|Message: Warning", re.IGNORECASE)
+FIGURE = re.compile(r"^\s*(?:(?:const|tran\d+|op\d+|ac\d+|noise\d+)\.)?([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+def condition_lines(vdd=None, temp=None):
+    """Cards that move a deck off its corner's supply or temperature after the header."""
+    lines = []
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd:g}")
+    return "\n".join(lines)
+
+
+def fill(template, folder, name, vdd=None, temp=None, **fields):
+    """Writes the deck NAME.sp into folder from a template under benches/."""
+    text = (ROOT / "benches" / template).read_text()
+    values = {"SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"],
+              "SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"],
+              "ROOT": str(ROOT),
+              "CONDITION": condition_lines(vdd, temp)}
+    values.update(fields)
+
+    # longest names first, so $SLICES never matches inside $SLICES_LOAD
+    for key in sorted(values, key=len, reverse=True):
+        text = text.replace(f"${key}", values[key])
+    if re.search(r"\$[A-Z][A-Z_]+\b", text):
+        raise MeasurementError(f"{template}: a field was left unfilled")
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    return deck
+
+
+def run(deck):
+    """Runs a deck in its folder and returns the log; any ngspice error raises."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as output:
+        finished = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+                                  stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if finished.returncode != 0 or FAILURE.search(text):
+        raise MeasurementError(f"ngspice failed, see {log}")
+    return text
+
+
+def figures(text, names):
+    """The last printed value of each name; a missing or unreadable one raises."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"unreadable figure: {line.strip()}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError("the deck printed no " + ", ".join(missing))
+    return found
+
+
+def from_bench(bench_deck, folder, name, vdd=None, temp=None):
+    """A plain deck bench of the project, made runnable by a command at a condition of its own."""
+    lines = (ROOT / "benches" / bench_deck).read_text().splitlines()
+    head = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+
+    # the condition follows the deck's own includes, because the last .temp and .param win
+    text = "\n".join(head) + "\n" + body
+    text = text.replace("\n.control", "\n" + condition_lines(vdd, temp) + "\n.control", 1)
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    return deck
