@@ -14,7 +14,7 @@ CROSSING_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/
 SINE_RUNS := build/sines/agree.ss_hot.txt build/sines/agree.ss_cold.txt build/sines/agree.ff_cold.txt \
 	build/sines/low.tt.txt
 
-.PHONY: all rtl model banks layout test pytest signoff convert convert-transistors logic flow datasheet \
+.PHONY: all rtl model banks layout extracted test pytest signoff convert convert-transistors logic flow datasheet \
 	crossings sine-corners clean
 
 all: rtl
@@ -52,12 +52,15 @@ pytest:
 layout:
 	mkdir -p build/layout doc
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_slice.py
+
+# Magic's extraction of the slice with its fingers merged, which the converter's benches simulate
+extracted: layout
 	signoff extract signoff/slice.toml slice
 	$(PYTHON) scripts/merge_fingers.py build/extracted/slice.spice build/layout/slice.spice
 
 # every configuration, whole and side by side; the last line of each log is its verdict
 # The slice's configuration is light, so it takes two cores beside the converter's.
-signoff: rtl layout model
+signoff: rtl extracted model
 	mkdir -p build
 	status=0; \
 	for config in $(RUNS); do \
@@ -76,12 +79,12 @@ signoff: rtl layout model
 test: rtl banks pytest signoff
 
 # a tone near 241 MHz at typical on the model, calibrated by short transistor runs of the blocks
-convert: rtl layout model
-	signoff sim signoff/touvane.toml model --corner tt --samples 1 --out build/convert
-	@head -n 1 build/convert/spec/model/tt*/codes.txt
+convert: rtl extracted model
+	signoff sim signoff/touvane.toml model --corner tt --samples 0 --out build/convert
+	@cat build/convert/spec/model/tt/codes.txt
 
 # the whole converter in transistors on a coherent tone at typical, codes and SNDR
-convert-transistors: rtl layout model
+convert-transistors: rtl extracted model
 	signoff sim signoff/touvane.toml agree --corner tt --out build/convert-transistors
 	@cat build/convert-transistors/spec/agree/tt/codes.txt
 
@@ -99,10 +102,10 @@ datasheet:
 	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc/plots
 
 # each block's shortest bench at the crossings, one run a bench and crossing
-crossings: rtl layout $(CROSSING_RUNS)
+crossings: rtl extracted $(CROSSING_RUNS)
 	@for run in $(CROSSING_RUNS); do head -n 1 $$run; grep '^row' $$run; done
 
-build/crossings/%.txt: | rtl layout
+build/crossings/%.txt: | rtl extracted
 	mkdir -p build/crossings
 	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
 	samples=; [ $$bench = offset ] && samples="--samples 5"; \
@@ -110,15 +113,15 @@ build/crossings/%.txt: | rtl layout
 		--out build/crossings/$* > $@.tmp 2>&1; status=$$?; mv $@.tmp $@; exit $$status
 
 # the transistor sine near Nyquist at the three other corners, and an 11.7 MHz tone at tt
-sine-corners: rtl layout $(SINE_RUNS)
+sine-corners: rtl extracted model $(SINE_RUNS)
 	@for run in $(SINE_RUNS); do head -n 1 $$run; done
 
-build/sines/agree.%.txt: | rtl layout
+build/sines/agree.%.txt: | rtl extracted model
 	mkdir -p build/sines
 	signoff sim signoff/touvane.toml agree --corner $* --out build/sines/agree.$* > $@.tmp 2>&1; \
 	status=$$?; cat build/sines/agree.$*/spec/agree/$*/codes.txt >> $@.tmp; mv $@.tmp $@; exit $$status
 
-build/sines/low.%.txt: | rtl layout
+build/sines/low.%.txt: | rtl extracted model
 	mkdir -p build/sines
 	TOUVANE_SIGNAL_BIN=3 signoff sim signoff/touvane.toml agree --corner $* --out build/sines/low.$* \
 		> $@.tmp 2>&1; status=$$?; cat build/sines/low.$*/spec/agree/$*/codes.txt >> $@.tmp; mv $@.tmp $@; exit $$status

@@ -24,10 +24,8 @@ VINN INNSRC 0 sin({vcm} {-amplitude} {tone})
 
 .control
 save v(CLKSRC) v(D0) v(D1) v(D2) v(D3) v(D4)
-* The encoder's A devices make XSPICE cut trtol to 1 for the whole circuit. A trtol of 4 takes
-* a third fewer time points. At 7 the runs ended in "timestep too small" at tt and ff_cold,
-* with gear integration too.
-set xtrtol=4
+* The encoder's A devices make XSPICE cut trtol to 1 for the whole circuit. We keep that: whole
+* runs at a trtol of 7 and of 4 ended in "timestep too small" at some corners.
 run
 linearize v(CLKSRC) v(D0) v(D1) v(D2) v(D3) v(D4)
 wrdata sine.txt v(CLKSRC) v(D0) v(D1) v(D2) v(D3) v(D4)

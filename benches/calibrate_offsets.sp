@@ -3,7 +3,9 @@
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/clock_gen.spice
 $CONDITION
-.options method=gear reltol=1e-4 rshunt=1e12
+* A relative tolerance of 1e-3 found the same 31 trip points as 1e-4 on one mismatch draw at tt,
+* in about half the time.
+.options method=gear reltol=1e-3 rshunt=1e12
 .csparam half={vdd/2}
 .csparam common={vcm}
 

@@ -10,7 +10,9 @@ others stand on the pending list with the rule that they set.
 The first cut was then reviewed against its own runs (V1 to V13). The changes
 that followed to the comparator, the clocking, the preamplifier and the ladder
 were reviewed once more by a reader who had only the specification and a
-description of the changes (W1 to W5).
+description of the changes (W1 to W5). The pipelined encoder, the merged
+extraction of the slice, the converter decks' time-step tolerance and the
+model's calibration runs went to another such reader (X1 to X7).
 
 Severity says what the fault would have cost: *blocks* means a row of the
 specification could not be met, *risks* means a row could be lost at a corner
@@ -282,3 +284,67 @@ or in a long run, and *schedule* means CI time.
      - None needed. The four corners already pair ss with wcs and ff with
        bcs passives.
      - duty bench at the four corners (13.1 points at ff_cold).
+   * - X1
+     - The merged netlist of the slice is guarded only by signoff's match and
+       its check that half of Magic's capacitance stays, so a merge that lost
+       junction capacitance would make every decision look faster.
+     - risks decision_time
+     - The merge script sums areas and perimeters net by net and has tests on
+       a two-finger device with a shared drain. Against Magic's own netlist
+       the merged slice decides 8 % faster (482 against 528 ps at ss_hot),
+       because PSP gives a multi-finger device about 7 % less gate and 22 %
+       less drain capacitance than the same fingers apart (one 4 x 10 um
+       device at tt). Kept for its CPU time and written down. The slice's own
+       row stays on Magic's netlist.
+     - tests/test_merge_fingers.py; resolve bench at tt and ss_hot against
+       the slice configuration's decision bench.
+   * - X2
+     - The held share at ss_hot sits close to its 3 % row, so a small change
+       of the T/H's drive or load could fail it.
+     - risks held_share
+     - None yet. The front_end bench reads 2.13 % at ss_hot on the merged
+       slice and the model's front-end fit 3.1 % with an m = 31 load. The
+       planted TRK fault reads 10 %.
+     - front_end bench at every corner.
+   * - X3
+     - The front-end fit on two input levels cannot see a level-dependent
+       pedestal or gain, and the model leaves out the input-dependent
+       tracking delay, so it has no T/H distortion.
+     - risks model_enob
+     - None needed. The T/H's held samples of a 238 MHz tone give 53.9 to
+       60.1 dB SNDR at the four corners, so its distortion is more than
+       20 dB under the quantisation, and the model matches the transistor
+       sine at tt within 0.13 dB.
+     - track_hold bench (design notes, Track-and-hold); agree bench.
+   * - X4
+     - The 31-slice offset deck and the other calibration runs exceed the
+       budgets of the model, dnl and decision benches, and CI passes 30
+       minutes.
+     - schedule
+     - The offset deck runs at a relative tolerance of 1e-3, which found the
+       same 31 trip points as 1e-4, with five bisection steps. CI still
+       exceeds its aim, which the design notes record with each bench's time.
+     - design notes, Run time.
+   * - X5
+     - A search window centred on the ideal threshold would clip the end
+       comparators, whose taps sit inside the ideal thresholds.
+     - risks dnl_yield
+     - Already so. Each window is centred on the slice's own tap difference
+       from the deck's operating point, and a slice that ends in the last
+       interval of its window fails the run.
+     - tests/test_calibrate.py (the window check).
+   * - X6
+     - The strobe may move with the trim code, which would shift the
+       encoder's input timing on a trimmed die.
+     - risks the flow rows and the trim rows
+     - Measured: the strobe moves by 14 ps from code 0000 to 1111 (ss, 1.08 V,
+       27 C, timing decks of the decision bench). CLKD is taken from the first
+       CLKC stage, so it moves with the strobe and T keeps its delay against
+       it.
+     - decision bench's timing decks.
+   * - X7
+     - A tone at 240.8 MHz is not coherent in 4096 samples.
+     - schedule
+     - Already so. The model's tone is bin 1973 of 4096, 240.85 MHz, and the
+       agree bench's is bin 61 of 128.
+     - model bench; agree bench.

@@ -99,9 +99,3 @@ def test_missing_or_garbled_figures_fail():
         spice.figures("trip = 1\n", ["trip", "t_q_1"])
     with pytest.raises(MeasurementError, match="unreadable"):
         spice.figures("trip = 1.2.3\n", ["trip"])
-
-
-def test_other_end_code_is_the_far_one():
-    assert calibrate.other_end(0) == 15
-    assert calibrate.other_end(15) == 0
-    assert calibrate.other_end(9) == 0

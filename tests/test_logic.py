@@ -19,7 +19,7 @@ def test_model_result_keeps_failures_and_checks_apart():
 
 
 def test_model_result_needs_both_lines():
-    with pytest.raises(MeasurementError, match="no line 'failures = N'"):
+    with pytest.raises(MeasurementError, match="no line 'failures = X'"):
         read_model_result(case("logic_bench_missing.txt"))
 
 
@@ -40,7 +40,7 @@ def test_reset_result_keeps_unknowns_and_checks_apart():
 
 
 def test_reset_result_needs_both_lines():
-    with pytest.raises(MeasurementError, match="no line 'reset_unknowns = N'"):
+    with pytest.raises(MeasurementError, match="no line 'reset_unknowns = X'"):
         read_reset_result(case("reset_bench_missing.txt"))
 
 
@@ -93,7 +93,7 @@ def test_model_bench_fails_on_its_exit_status(tmp_path):
 
 def test_model_bench_fails_on_unreadable_output(tmp_path):
     binary = script(tmp_path / "logic_bench", "echo 'all good'\n")
-    with pytest.raises(MeasurementError, match="no line 'failures = N'"):
+    with pytest.raises(MeasurementError, match="no line 'failures = X'"):
         run_model_bench(binary, tmp_path)
 
 

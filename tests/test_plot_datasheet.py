@@ -42,7 +42,7 @@ def test_worst_of_a_min_row_is_its_lowest_value(values):
     assert line["value"] == 11.5
     assert line["where"] == "ss_hot"
     assert line["limit"] == "at least 12 points"
-    assert line["status"] == "not met on the schematic"
+    assert line["status"] == "not met"
 
 
 @pytest.mark.parametrize("values", ["datasheet_values.csv", "datasheet_values_reversed.csv"])
@@ -51,7 +51,7 @@ def test_worst_of_a_max_row_is_its_highest_value(values):
     assert line["value"] == 25.5
     assert line["where"] == "ss_hot"
     assert line["worst"] == "25.5 mW"
-    assert line["status"] == "not met on the schematic"
+    assert line["status"] == "not met"
 
 
 @pytest.mark.parametrize("values", ["datasheet_values.csv", "datasheet_values_reversed.csv"])
@@ -67,14 +67,14 @@ def test_sigma_row_reads_its_values_as_sigmas(values):
     line = table(values)["offset_sigma"]
     assert line["value"] == 2.7
     assert line["where"] == "ss_hot vdd=1.08, sigma of 30 samples"
-    assert line["status"] == "met on the schematic"
+    assert line["status"] == "met"
 
 
 @pytest.mark.parametrize("values", ["datasheet_values.csv", "datasheet_values_reversed.csv"])
 def test_stretch_row_takes_its_worst_sample(values):
     line = table(values)["enob_stretch"]
     assert (line["value"], line["where"]) == (4.4, "tt_sample_1")
-    assert line["status"] == "not met on the schematic (stretch)"
+    assert line["status"] == "not met (stretch)"
 
 
 def test_row_without_values_is_not_measured():

@@ -60,8 +60,8 @@ def model_codes(folder):
     offset_run = calibrate.offsets(folder)
     front = calibrate.front_end(folder)
     noise_run = calibrate.noise(folder)
-    runs = [calibrate.timing(folder, code) for code in (0, calibrate.CODES - 1)]
-    table = [runs[0]["duty"]] * (calibrate.CODES - 1) + [runs[1]["duty"]]
+    runs = [calibrate.timing(folder, 0)]
+    table = [runs[0]["duty"]] * calibrate.CODES
     params = calibrate.parameters(offset_run, front, noise_run, runs, table)
     return run_model(params, 0, SAMPLES, folder, tone_bin=SIGNAL_BIN, amplitude_v=AMPLITUDE, noise=False)
 

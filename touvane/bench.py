@@ -1,6 +1,7 @@
 """Shared entry of the benches' readers: signoff's run folder in, figures out."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -19,3 +20,23 @@ def report(name, compute):
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")
     return 0
+
+
+NUMBER = re.compile(r"[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?")
+COUNT = re.compile(r"[0-9]+")
+
+
+def read_printed(text, names, source, pattern=NUMBER, kind="a number"):
+    """Values printed as 'name = X', each name exactly once and matching pattern."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^[ \t]*{re.escape(name)}[ \t]*=(.*)$", text, re.MULTILINE)
+        if not found:
+            raise MeasurementError(f"{source}: no line '{name} = X'")
+        if len(found) > 1:
+            raise MeasurementError(f"{source}: {len(found)} lines '{name} = X', one expected")
+        printed = found[0].strip()
+        if not pattern.fullmatch(printed):
+            raise MeasurementError(f"{source}: '{name} = {printed}' is not {kind}")
+        values[name] = printed
+    return values

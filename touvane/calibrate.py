@@ -256,16 +256,13 @@ def duties(folder, vdd=None, temp=None):
     return [printed[name] / 100 for name in names]
 
 
-def other_end(code):
-    """The code whose reset differs most from this one, for the memory law."""
-    return 0 if code >= CODES // 2 else CODES - 1
-
-
 def parameters(offset_run, front, noise_run, timing_runs, duty_table):
     """The model's parameter set from block runs.
 
-    Timing comes from the runs at two codes, and their mean tau and aperture stand for
-    every code, because the trim moves the clock's duty and not the latch.
+    Timing comes from runs at one or two codes, and their mean tau and aperture stand for
+    every code, because the trim moves the clock's duty and not the latch. With one code
+    its memory stands for every reset time, which is exact for the one code that a run
+    at a frozen code converts.
     """
     taus = [run["tau_regen_s"] for run in timing_runs]
     fit = {"intercept_s": float(np.mean([run["intercept_s"] for run in timing_runs])),
@@ -277,7 +274,8 @@ def parameters(offset_run, front, noise_run, timing_runs, duty_table):
             "gain": GAIN, "tau_regen_s": fit["tau_regen_s"],
             "t_aperture_s": regeneration_parameters(fit), "v_logic_v": V_LOGIC,
             "eval_overhead_s": float(np.mean([run["sr_delay_s"] for run in timing_runs])),
-            **memory_law(*timing_runs),
+            **(memory_law(*timing_runs) if len(timing_runs) == 2
+               else {"memory_v": max(timing_runs[0]["memory_v"], 0.0), "memory_tau_s": 1.0}),
             "noise_sigma_v": noise_run["noise_sigma_v"],
             "offset_v": [float(value) for value in offset_run["offset_v"]],
             "duty": [float(value) for value in duty_table]}
@@ -297,11 +295,10 @@ def tester_model(folder, offset_run, front, noise_run):
 def corner_model(folder, offset_run, front, noise_run, code, tester):
     """The model at the run's own condition for the frozen code.
 
-    Only the frozen code's duty is measured here, and the other entries of the table keep
-    the tester's values, which no run at this condition reads.
+    Only the frozen code's duty and timing are measured here, and the other entries of the
+    duty table keep the tester's values, which no run at this condition reads.
     """
-    runs = [timing(folder, code), timing(folder, other_end(code))]
+    runs = [timing(folder, code)]
     table = list(tester["duty"])
-    for run in runs:
-        table[run["code"]] = run["duty"]
+    table[code] = runs[0]["duty"]
     return parameters(offset_run, front, noise_run, runs, table), runs

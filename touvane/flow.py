@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from touvane.bench import read_printed
 from touvane.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,7 +23,6 @@ CORNERS = ("slow", "fast")
 FLOW_FOLDERS = ("design", "logs", "objects", "reports", "results")
 ROUTE_DRC_METRIC = "detailedroute__route__drc_errors"
 
-NUMBER = re.compile(r"[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?")
 
 # A slack this large means that no path was timed at that corner.
 LARGEST_SLACK_NS = 1000.0
@@ -30,18 +30,7 @@ LARGEST_SLACK_NS = 1000.0
 
 def read_values(text, names, source):
     """Numbers printed as 'name = X', each name exactly once."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^[ \t]*{re.escape(name)}[ \t]*=(.*)$", text, re.MULTILINE)
-        if not found:
-            raise MeasurementError(f"{source}: no line '{name} = X'")
-        if len(found) > 1:
-            raise MeasurementError(f"{source}: {len(found)} lines '{name} = X', one expected")
-        printed = found[0].strip()
-        if not NUMBER.fullmatch(printed):
-            raise MeasurementError(f"{source}: '{name} = {printed}' is not a number")
-        values[name] = float(printed)
-    return values
+    return {name: float(value) for name, value in read_printed(text, names, source).items()}
 
 
 def _count(values, name, source):

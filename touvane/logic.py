@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from touvane.bench import COUNT, read_printed
 from touvane.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,18 +21,8 @@ RESET_SECONDS = 120
 
 def read_counts(text, names, source):
     """Counts printed as 'name = N', each name exactly once."""
-    counts = {}
-    for name in names:
-        values = re.findall(rf"^[ \t]*{re.escape(name)}[ \t]*=(.*)$", text, re.MULTILINE)
-        if not values:
-            raise MeasurementError(f"{source}: no line '{name} = N'")
-        if len(values) > 1:
-            raise MeasurementError(f"{source}: {len(values)} lines '{name} = N', one expected")
-        value = values[0].strip()
-        if not re.fullmatch(r"[0-9]+", value):
-            raise MeasurementError(f"{source}: '{name} = {value}' is not a count")
-        counts[name] = int(value)
-    return counts
+    printed = read_printed(text, names, source, COUNT, "a count")
+    return {name: int(value) for name, value in printed.items()}
 
 
 def read_model_result(text):

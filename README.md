@@ -17,9 +17,11 @@ The macro carries a production trim of the comparator clock's duty cycle. A duty
                                            └──── VBD ──────────────┘
 ```
 
-A bootstrapped CMOS track-and-hold holds the input on cap_cmim capacitors, and tracking starts as the dcc output rises, beside the CLKC tree. One rppd ladder of about 3.1 kohm from VREFN to VREFP gives symmetric taps, and slice k compares the held differential input with (k - 16) x 25 mV through a dual-pair preamplifier. Dummy devices on the preamplifier's opposite outputs cancel the drain overlap of its input devices, so that the preamplifier's settling does not leak back onto the floating hold nodes. Each comparator is a preamp-latch with a pMOS reset pulse that starts with CLKC falling, and a NAND SR latch. The SystemVerilog encoder votes out bubbles, addresses a quasi-gray ROM and registers offset binary on CLKD.
+A bootstrapped CMOS track-and-hold holds the input on cap_cmim capacitors, and tracking starts as the dcc output rises, beside the CLKC tree. One rppd ladder of about 3.1 kohm from VREFN to VREFP gives symmetric taps, and slice k compares the held differential input with (k - 16) x 25 mV through a dual-pair preamplifier. Dummy devices on the preamplifier's opposite outputs cancel the drain overlap of its input devices, so that the preamplifier's settling does not leak back onto the floating hold nodes. Each comparator is a preamp-latch with a pMOS reset pulse that starts with CLKC falling, and a NAND SR latch. The SystemVerilog encoder votes out bubbles, addresses a quasi-gray ROM, registers the gray word on CLKD and converts it to offset binary on the next CLKD edge, so a sample reaches D about three periods after its hold edge.
 
 Every block is a hand-written ngspice subcircuit in `cells/`. The preamplifier and comparator of one level form one drawn cell, `slice`, which `scripts/draw_slice.py` draws from the kit's PCells with its own wires (picture below, from that script). Every bench of the converter simulates the slice's extracted netlist, and its own configuration `signoff/slice.toml` holds DRC, LVS and its decision time on the extracted netlist. Every whole-converter bench runs the encoder RTL under ngspice's d_cosim with Icarus.
+
+A real-number SystemVerilog model of the converter (`model/`) runs under Verilator with the encoder's RTL inside it. It takes its offsets, latch timing, memory, duty cycles, T/H transfer and a noise estimate from short transistor runs of the blocks at each corner (`touvane/calibrate.py`), and carries the records that are too long for transistors: 4096-sample spectra, 200 instances for DNL, and the tester's trim search over 16 codes (`touvane/trim.py`).
 
 ![The drawn slice](doc/slice_layout.png)
 
@@ -54,17 +56,21 @@ The transistor sine run converted a 238.28 MHz tone at 30.20 dB SNDR, with a fit
 
 ## Use
 
-The converter on a coherent -1 dBFS tone at 238 MHz, at the typical corner, with its 128 output codes, SNDR and fitted amplitude. It draws the slice, then simulates the whole converter in transistors with the extracted slices, which took 40 minutes on one core in the CI run:
+A coherent -1 dBFS tone at 240.85 MHz converted by the model at the typical corner. The command first runs the short transistor decks that calibrate the model (the 31 offsets, the front end, the noise, the duty cycles and the latch timing at the tester's condition and at tt), lets the tester's search choose the trim code, and then prints the 4096 codes with their SNDR and ENOB. It took 5.5 minutes on one core (4.75 bits at code 0000):
 
     make convert
+
+The whole converter in transistors on a 238.28 MHz tone, 128 codes with their SNDR and fitted amplitude, is the second way. It takes about 25 minutes on one core:
+
+    make convert-transistors
 
 The tests, pytest on the measurement code and then `signoff run` whole on each configuration in `signoff/`, the two side by side:
 
     make test
 
-Two longer sweeps stay outside CI, and their results are kept in `doc/design_notes.md`. `make -k -j4 crossings` runs the short benches of every block at the crossings that the four corners leave out (configuration `signoff/crossings/touvane.toml`), and `make -j4 sine-corners` runs the transistor sine near Nyquist at ss_hot, ss_cold and ff_cold and an 11.7 MHz tone at tt.
+`make logic` and `make flow` run the encoder's logic bench and reset test, and its pass through the stock OpenROAD flow, as signoff does. `make datasheet RUN=build/signoff/touvane` draws the datasheet's plots and its table of rows from a finished sign-off run into `doc/plots/`. Two longer sweeps stay outside CI, and their results are kept in `doc/design_notes.md`. `make -k -j4 crossings` runs the short benches of every block at the crossings that the four corners leave out (configuration `signoff/crossings/touvane.toml`), and `make -j4 sine-corners` runs the transistor sine near Nyquist at ss_hot, ss_cold and ff_cold and an 11.7 MHz tone at tt.
 
-All of them need the tools of this machine's image: ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Python, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
+All of them need the tools of this machine's image: ngspice 45 with d_cosim, Icarus Verilog, Verilator, KLayout with its Python, Magic, OpenROAD with the stock flow under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, pytest and Matplotlib, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -88,9 +94,11 @@ An input beyond full scale gives code 0 or 31 and never wraps. The ramp bench dr
 |---|---|
 | `cells/` | one subcircuit a file, the bank of 31 slices (written by `scripts/make_banks.py`) and the top level `adc.spice` |
 | `rtl/` | the encoder and its d_cosim shell |
+| `model/` | the real-number model and the encoder's self-checking bench, for Verilator |
+| `flow/` | the encoder's configuration and constraints for the stock OpenROAD flow |
 | `benches/` | ngspice decks of the benches |
-| `touvane/` | measurement code: SNDR, ENOB, missing codes, code error, DNL and power, and the readers of the benches |
-| `scripts/` | the bank generator and the slice's drawing script |
+| `touvane/` | measurement code: SNDR, ENOB, missing codes, code error, DNL and power, the readers of the benches, the model's calibration and the trim search |
+| `scripts/` | the bank generator, the slice's drawing script, the merge of its extracted fingers, and the datasheet's plots |
 | `signoff/` | the configurations of the converter and the slice, the project's copies of the locked limits, the crossings configuration, and the open items |
-| `doc/` | design review, design notes, the slice picture |
-| `tests/` | pytest tests and their cases, and the planted faults as patches |
+| `doc/` | datasheet with its plots, design review, design notes, the slice picture |
+| `tests/` | pytest tests and their cases, the encoder's reset bench, and the planted faults as patches |

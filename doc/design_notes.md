@@ -83,6 +83,26 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Every code one sample late.** The d_cosim model of the encoder had no delay, so it took XSPICE's default of 1 ns, and D changed after the reader's instant at the hold edge plus two periods. Every ramp transition appeared one sample late. The model now carries a 10 ps clock-to-output delay, and the ramp prints its middle and end transitions.
 
+## Model and its calibration
+
+The model (`model/`) is real-number SystemVerilog under Verilator with the encoder's RTL inside it. Each command bench calibrates it with short transistor decks at its own corner (`touvane/calibrate.py`, decks `benches/calibrate_*.sp`), and one run of the binary converts 4096 samples in about 0.1 s.
+
+**A tone fit that could not tell gain from share.** The first front-end deck held a -1 dBFS tone near Nyquist and fitted gain, delay, pedestal and held share to 11 held values. It returned a share of -61 %. Near Nyquist each sample is almost the negative of the one before, so the share's term is nearly a copy of the input's and the fit traded one against the other. The deck now holds full-scale steps of 0.35 V, first for several samples, which sets the gain, and then alternating, which sets the share. A constant sampling delay is only a phase for a coherent tone and is not measured.
+
+**A negative held share.** The front-end fit reads -1.1 % at tt, because the Miller dummies over-neutralise there (the front_end bench changes sign between tt and ss_hot too). The model refused a share below zero and stopped the first model run. It now takes any share between -1 and 1.
+
+**Memory that falls with a shorter reset.** The timing deck fits the latch time after opposite and same-sign full-scale samples to t = a - tau ln(u +- m). The memory m came out larger at code 0000 than at 1111, 5.7 against 1.5 mV at tt, and 3.5 mV at ss_hot at code 0000 (decision bench). It is mostly the preamplifier's settling from the full-scale step, and the strobe at code 1111 comes 14 ps later (timing decks at 1.08 V and 27 C, ss). A law that grows as the reset shrinks cannot fit that, so where the two codes do not show it the model takes the larger memory for every code. This errs towards more memory.
+
+**A search window that hid clipped offsets.** The 31-slice bisection first counted a slice as clipped when its trip point ended within 1 % of the window's edge. With five steps over 24 mV the last midpoint lies 0.375 mV inside the edge, so a slice beyond the window would have passed as a trip point. The check now takes the last interval of the window as the edge.
+
+**Names of the timing runs.** The tester's runs at 1.08 V and 27 C and the corner's runs at the frozen code wrote the same deck names, so the corner's runs overwrote the tester's logs. Each now carries its place in its name.
+
+**The noise estimate.** ngspice has no periodic noise analysis, so the model's noise is an estimate: the preamplifier's output noise from .noise in reset, referred to the input through its gain of about 2.1, with kT/C of 2.5 pF added. It gives 0.23 mV at tt, about a hundredth of an LSB, so the model's SNDR hardly depends on it.
+
+## Encoder
+
+**Setup slack at the slow corner.** With one register after voting, ROM and the gray-to-binary chain, the stock flow gave -0.43 ns of setup slack at the slow corner with the 5 % derate. The path from thermometer[8] to code[1] took 1.73 ns through ten gates, four of them the XOR chain, after an input delay of 0.70 ns. Mapping against the slow Liberty with a tighter target gave the same netlist. The gray word is now registered and converted on the next edge, which gave +0.109 ns of setup and +0.116 ns of hold slack with no routing or antenna violation. The converter's latency grew from two to three periods, and the readers, the model and the logic bench follow it. The logic bench counted 9,685 failures on the encoder with the old latency, which shows that it checks the latency.
+
 ## Corner sines
 
 `make -j4 sine-corners` ran the agree bench's transistor half at three corners and an 11.7 MHz tone at tt, on commit 7603274 with the extracted slice before its offset balancing. The sine at tt near Nyquist comes from CI (README). These are the references for the model.
@@ -145,4 +165,19 @@ The clean-clone run of `.ci/run` on commit 9c3fb18 took 2,963 s of wall time on 
 | agree | 40.2 | | | | 1 | 22 min |
 | slice decision | 0.4 | 0.5 | 0.4 | 0.6 | 1, slice configuration | 3 min of wall time for the configuration |
 
-That is about 260 CPU-minutes. The ramp and the sine take about twice their budgets, the offset samples half as long again as theirs, and the other benches fit. The planted faults took 98 s in the converter's configuration and 9 s in the slice's. On a machine with two cores the same runs would take over two hours, which is over CI's limit. The next levers are an extracted netlist of our own with each device's fingers merged back into one instance, which signoff accepts when it matches the schematic and keeps at least half of Magic's capacitance, and clock phases shared by all comparators.
+That is about 260 CPU-minutes. The ramp and the sine take about twice their budgets, the offset samples half as long again as theirs, and the other benches fit. The planted faults took 98 s in the converter's configuration and 9 s in the slice's. On a machine with two cores the same runs would take over two hours, which is over CI's limit.
+
+**Levers after the drawn slice.** We measured the next levers on 30 ns of the ramp deck at tt with ngspice's own account of its time (`rusage all`). Device evaluation was 82 % of the 236 s, against 14 % for the matrix.
+
+| Change | Accepted and rejected time points | Transient time |
+|---|---|---|
+| Magic's netlist, the decks as in CI | 1,196 and 314 | 236 s |
+| Fingers merged into multi-finger devices | 1,198 and 315 | 160 s |
+| trtol 7 for the XSPICE devices (`set xtrtol`) | 696 and 2 | 142 s |
+| Both | 696 and 2 | 100 s |
+| KLU instead of Sparse 1.3 | 1,196 and 314 | 229 s |
+| abstol 0.1 nA, vntol 10 uV | 1,199 and 309 | 242 s |
+
+**trtol and the encoder.** ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present, which the encoder's d_cosim and its bridges are. Whole runs at 7 ended in "timestep too small": the agree bench at tt after 10.8 ns, the ramp at ff_cold after 52.7 ns, and with gear integration the ramp at ff_cold after 88.8 ns and at ss_hot after 77 ns. At 4, the ramp passed at the four corners and the sine at tt with the encoder of two periods' latency. With three periods' latency the ramp at 4 then stopped at tt and ss_cold after about 231 to 235 ns, in the whole sign-off run. The decks therefore keep trtol at 1, the ngspice default for such circuits. KLU was not taken, because the kit's notes forbid it for .noise and it saved only 3 % here.
+
+**The merged slice.** The merged netlist keeps Magic's wiring capacitance and junction areas net by net, drops the dummies whose four terminals share one net, and writes each device's fingers as one PSP instance with ng fingers. PSP gives such a device about 7 % less gate capacitance and 22 % less drain capacitance than the same fingers as separate devices (one 4 x 10 um NMOS at tt, 0.6 V on gate and drain), so the merged slice decides about 8 % faster: 482 against 528 ps at ss_hot and 262 against 284 ps at tt (resolve bench against the slice configuration's decision bench). The offset sigma at ss_hot moved from 2.69 to 2.67 mV. We keep the merged netlist for the converter's benches for its CPU time, and the slice's own decision row stays on Magic's netlist.
