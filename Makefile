@@ -96,10 +96,12 @@ logic: rtl model
 flow:
 	$(PYTHON) -m touvane.flow
 
-# datasheet plots and row table from a finished signoff run, RUN=build/signoff/touvane by default
+# datasheet plots and row table from a finished signoff run, RUN=build/signoff/touvane by default,
+# named in the table by RUN_NAME
 RUN ?= build/signoff/touvane
+RUN_NAME ?= $(RUN)
 datasheet:
-	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc/plots
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc/plots --run-name "$(RUN_NAME)"
 
 # each block's shortest bench at the crossings, one run a bench and crossing
 crossings: rtl extracted $(CROSSING_RUNS)

@@ -482,6 +482,7 @@ def main(argv=None):
     parser.add_argument("--allow-missing", action="store_true",
                         help="skip a plot whose input is missing or unreadable, and say so")
     parser.add_argument("--limits", type=Path, default=LIMITS)
+    parser.add_argument("--run-name", help="how the table names the run, by default its folder")
     args = parser.parse_args(argv)
     spec_folder = args.run_folder / "spec"
 
@@ -522,7 +523,7 @@ def main(argv=None):
         except ImportError:
             # The table needs no matplotlib, so it is written with every plot listed as not drawn.
             not_drawn += [(name, MATPLOTLIB_MISSING) for name in records]
-            write_rows(args.out_folder / "rows.rst", args.run_folder, lines, not_drawn)
+            write_rows(args.out_folder / "rows.rst", args.run_name or args.run_folder, lines, not_drawn)
             print(f"wrote {args.out_folder / 'rows.rst'}")
             print(f"plot_datasheet: no plot drawn, {MATPLOTLIB_MISSING}", file=sys.stderr)
             return 1
@@ -535,7 +536,7 @@ def main(argv=None):
         plt.close(figure)
         print(f"wrote {path}")
 
-    write_rows(args.out_folder / "rows.rst", args.run_folder, lines, not_drawn)
+    write_rows(args.out_folder / "rows.rst", args.run_name or args.run_folder, lines, not_drawn)
     print(f"wrote {args.out_folder / 'rows.rst'}")
     return 0
 

@@ -27,32 +27,37 @@ A real-number SystemVerilog model of the converter (`model/`) runs under Verilat
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` on commit 9c3fb18, on an 8-core machine, which took 2,963 s of wall time. The commits after it change documents, the text of the open items, one shared check in the measurement code that the tests cover, and the slice benches' clock-pin driver, which moved into one included file; decision at ss_hot, offset at tt and the slice's decision at ss_hot were run again after that move and printed the same figures. In every converter bench the slices are the extracted netlist of the drawn slice, and the track-and-hold, ladder, bias and clock blocks are their schematics with estimated wire loads. signoff writes "met on the schematic" for such a mixed run. The slice's own row is on its extracted netlist alone. The table follows `build/signoff/touvane/spec/table.md` and `build/signoff/slice/spec/table.md` of that run.
+The figures below are from one clean-clone run of `.ci/run` on commit 4c1bbd6, on an 8-core machine, which took 2,577 s of wall time (`build/signoff/touvane/spec/table.md` and `build/signoff/slice/spec/table.md` of that run). Both configurations signed off: the last lines were SIGNOFF PASS for the converter and for the slice, with every planted fault caught. In every converter bench the slices are the extracted netlist of the drawn slice with its fingers merged, and the track-and-hold, ladder, bias and clock blocks are their schematics with estimated wire loads. signoff writes "met on the schematic" for such a mixed run. The slice's own row is on Magic's extracted netlist alone. The model's figures come from the real-number model, calibrated at each corner by short runs of those same transistor netlists.
 
-| Row of the specification | Limit | Worst | Where | Status |
+| Row of the specification | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Offset sigma of preamp plus latch at 1.08 V | at most 3 mV | 2.69 mV | ss_hot, 30 samples | met |
-| Decision time at the trimmed code, 12.5 mV | at most 700 ps | | | open, needs the trim search |
-| Decision time of the extracted slice alone | at most 700 ps | 527.5 ps | ss_hot | met, slice configuration |
-| Trim span over the 16 codes | at least 12 points | 13.13 points | ff_cold | met |
-| Smallest step between adjacent codes | at least 0 points | 0.44 points | ss_hot | met |
-| Duty cycle at code 0000 | 48 to 52 % | 51.47 % | ff_cold | met |
-| Missing codes on the slow ramp | 0 | 0 | every corner | met |
-| Largest code error on the slow ramp | at most 1 LSB | 1 LSB | tt, ff_cold | met |
-| Power from 1.2 V, ladder in, encoder out | at most 24 mW | 14.93 mW | tt | met |
-| ENOB of the transistors, 128 samples, -1 dBFS | at least 4.3 bits | 4.72 bits | tt | met |
-| Model against transistor SNDR | at most 1.5 dB | | | open, no model yet |
-| ENOB on the model after trim | at least 4.3 bits | | | open, no model yet |
-| DNL yield of 200 model instances | at least 95 % | | | open, no model yet |
-| Encoder bench, reset test and flow rows | | | | open, not built yet |
-| Strobe after the hold edge (project's own) | at least 900 ps | 1155 ps | ff_cold | met |
-| Move of a stored decision in reset (project's own) | at most 120 mV | 2.24 mV | ff_cold | met |
-| 12.5 mV after full scale at code 1111 (project's own) | 0 wrong | 0 | every corner | met |
-| Share of the previous sample at the strobe (project's own) | at most 3 % | 2.49 % | ss_hot | met |
+| Offset sigma of preamp plus latch at 1.08 V | at most 3 mV | 2.67 mV | ss_hot, 30 samples | transistors |
+| Decision time at the trimmed code, 12.5 mV | at most 700 ps | 472 ps | ss_hot, code 0000 | transistors, code from the model's search |
+| Decision time of the extracted slice alone | at most 700 ps | 527.5 ps | ss_hot | transistors, slice configuration |
+| Trim span over the 16 codes | at least 12 points | 13.26 points | ff_cold | transistors |
+| Smallest step between adjacent codes | at least 0 points | 0.44 points | ss_hot | transistors |
+| Duty cycle at code 0000 | 48 to 52 % | 51.41 % | ff_cold | transistors |
+| Missing codes on the slow ramp | 0 | 0 | every corner | transistors |
+| Largest code error on the slow ramp | at most 1 LSB | 1 LSB | every corner | transistors |
+| Power from 1.2 V, ladder in, encoder out | at most 24 mW | 14.91 mW | tt | transistors |
+| ENOB of the transistors, 128 samples, -1 dBFS | at least 4.3 bits | 4.75 bits | tt | transistors |
+| Model against transistor SNDR | at most 1.5 dB | 0.04 dB | tt | model and transistors |
+| ENOB on the model after trim | at least 4.3 bits | 4.61 bits | ff_cold, first draw | model |
+| ENOB on the model after trim, stretch | at least 4.6 bits | 4.61 bits | ff_cold, first draw | model |
+| DNL yield of 200 model instances at 1.08 V | at least 95 % | 96.5 % | ss_hot, second draw | model |
+| Encoder bench around the model, failures | 0 | 0 of 30,805 checks | | RTL |
+| Unknown output bits after reset in Icarus | 0 | 0 of 160 | | RTL |
+| Routing and antenna violations, stock flow | 0 | 0 | | flow |
+| Setup slack at slow and fast corners, 5 % derate | at least 0 ns | 0.109 ns | | flow |
+| Hold slack at slow and fast corners, 5 % derate | at least 0 ns | 0.116 ns | | flow |
+| Strobe after the hold edge (project's own) | at least 900 ps | 1157 ps | ff_cold | transistors |
+| Move of a stored decision in reset (project's own) | at most 120 mV | 2.24 mV | ff_cold | transistors |
+| 12.5 mV after full scale at code 1111 (project's own) | 0 wrong | 0 | every corner | transistors |
+| Share of the previous sample at the strobe (project's own) | at most 3 % | 2.13 % | ss_hot | transistors |
 
-The slice's configuration signs off: its last line was SIGNOFF PASS, with no DRC error, an LVS match and its planted layout fault caught. The converter's verdict was SIGNOFF OPEN. Every row that failed stands in `signoff/pending`, with the parts of the specification that are not built yet (the model, the trim procedure, the encoder's bench and flow, and two of the four planted faults). Its planted dcc fault was caught. The stretch row of 4.6 bits on the model is not measured yet.
+The tester's search chose code 0000 at every corner. Its model SNDR is the same for all 16 codes within 0.001 dB at every corner, because the latches resolve well inside the shortest evaluation phase and the memory does not fall with a longer reset, so the tie goes to the lower code (design notes, Model and its calibration). The transistor sine run converted a 238.28 MHz tone at 30.33 dB SNDR, with a fitted amplitude of 14.11 LSB against 14.26 LSB at -1 dBFS, and the model gave 30.29 dB for the same tone. The slow ramp's first, middle and last transitions lay at -373.4, +1.6 and +376.6 mV at tt, read halfway between samples 6.25 mV apart, and at every corner its first code was 0 and its last 31, with no wrap. At ff_cold the end transitions read -385.9 and +382.9 mV, more than a quarter LSB beyond their places, and only part of that is traced (design notes, Whole converter).
 
-The transistor sine run converted a 238.28 MHz tone at 30.20 dB SNDR, with a fitted amplitude of 13.91 LSB against 14.26 LSB at -1 dBFS. With 128 coherent samples at 500 MS/s the tone must sit on an odd bin, and bin 61 is the one nearest 241 MHz. The same tone gave 4.53 bits at ss_hot, 4.83 bits at ss_cold and 4.82 bits at ff_cold (`make sine-corners` on commit 7603274, before the slice's offset balancing; design notes, Corner sines). The slow ramp runs 1.5 LSB beyond each end of the full scale, and at every corner its first code was 0 and its last 31, with no wrap. Its first, middle and last transitions lay at -373.4, +1.6 and +376.6 mV at tt, ss_hot and ss_cold, and at -379.6, +1.6 and +382.9 mV at ff_cold, read on a grid of 6.25 mV.
+CI aims at 30 minutes and took 43. The four ramps of 27 to 31 minutes and the sine of 29 minutes set its length, and the model's calibration runs add about 100 CPU-minutes (design notes, Run time).
 
 ## Use
 

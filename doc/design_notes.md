@@ -79,7 +79,7 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Reference feeds shrink the thresholds.** The ladder was 889 ohm at tt, and the benches feed it through 10 ohm from each reference, so the thresholds stepped by 24.45 mV instead of 25 mV and the end thresholds sat 8 mV inside their ideal places (ramp deck, tt). The ladder is now 32 segments of rppd 5 um by 1.6 um, about 3.1 kohm, which leaves 2.4 mV at the ends (DC sweep of the preamplifiers at positions 1 and 31, tt). The preamplifier's own balance against the held common mode moves the end thresholds by less than 2 mV at every corner in the same sweep, and the T/H's level-dependent pedestal widens the held full scale by about 1 %. The offset and decision decks take their thresholds from the tap voltages, so the feeds do not bias those figures.
 
-**End thresholds at ff_cold.** With the 3.1 kohm ladder the ramp's end transitions lie at -373.4 and +376.6 mV at tt, ss_hot and ss_cold, within a quarter LSB of their places on the ramp's 6.25 mV grid. At ff_cold they lie at -379.6 and +382.9 mV, so the upper one is between 4.7 and 11 mV beyond its place (ramp bench, CI run of commit 9c3fb18). The code error there is still 1 LSB. The cause has not been run down yet. The T/H's pedestals at ff_cold differ by 3.3 mV between the two ends of the input range (track_hold bench), which is the wrong sign to explain it, so the slices' end offsets at 1.32 V are the next thing to measure. This stays open.
+**End thresholds at ff_cold.** With the 3.1 kohm ladder the ramp's end transitions lie at -373.4 and +376.6 mV at tt and at -373.4 and +370.4 mV at ss_hot and ss_cold, each read halfway between two samples of the ramp's 6.25 mV grid, so within a quarter LSB of their places. At ff_cold they read -385.9 and +382.9 mV (ramp bench, CI run of commit 4c1bbd6), so the true transitions lie between 382.8 and 389.0 mV below zero and between 379.7 and 386.0 mV above. The code error there is 1 LSB, as at tt. The model's calibration runs explain part of it. The end slices trip at -371.9 and +371.9 mV at ff_cold in DC (31-slice offset deck, model bench), inside their places as at the other corners, but the front end's gain is 0.985 there against 0.995 to 0.999 at the other corners (front-end fit, model bench). That moves the end transitions out to about -377.6 and +377.6 mV. The remaining 2 to 11 mV have not been traced, and this stays open.
 
 **Every code one sample late.** The d_cosim model of the encoder had no delay, so it took XSPICE's default of 1 ns, and D changed after the reader's instant at the hold edge plus two periods. Every ramp transition appeared one sample late. The model now carries a 10 ps clock-to-output delay, and the ramp prints its middle and end transitions.
 
@@ -91,7 +91,7 @@ The model (`model/`) is real-number SystemVerilog under Verilator with the encod
 
 **A negative held share.** The front-end fit reads -1.1 % at tt, because the Miller dummies over-neutralise there (the front_end bench changes sign between tt and ss_hot too). The model refused a share below zero and stopped the first model run. It now takes any share between -1 and 1.
 
-**Memory that falls with a shorter reset.** The timing deck fits the latch time after opposite and same-sign full-scale samples to t = a - tau ln(u +- m). The memory m came out larger at code 0000 than at 1111, 5.7 against 1.5 mV at tt, and 3.5 mV at ss_hot at code 0000 (decision bench). It is mostly the preamplifier's settling from the full-scale step, and the strobe at code 1111 comes 14 ps later (timing decks at 1.08 V and 27 C, ss). A law that grows as the reset shrinks cannot fit that, so where the two codes do not show it the model takes the larger memory for every code. This errs towards more memory.
+**Memory that falls with a shorter reset.** The timing deck fits the latch time after opposite and same-sign full-scale samples to t = a - tau ln(u +- m). The memory m came out larger at code 0000 than at 1111, 3.0 against 1.2 mV on the tt die and 2.3 against 0.5 mV on the ss die at 1.08 V and 27 C (the model bench's tester runs, CI run of commit 4c1bbd6). It is mostly the preamplifier's settling from the full-scale step, and the strobe at code 1111 comes 14 ps later (timing decks at 1.08 V and 27 C, ss). A law that grows as the reset shrinks cannot fit that, so where the two codes do not show it the model takes the larger memory for every code. This errs towards more memory.
 
 **A search window that hid clipped offsets.** The 31-slice bisection first counted a slice as clipped when its trip point ended within 1 % of the window's edge. With five steps over 24 mV the last midpoint lies 0.375 mV inside the edge, so a slice beyond the window would have passed as a trip point. The check now takes the last interval of the window as the edge.
 
@@ -103,7 +103,21 @@ The model (`model/`) is real-number SystemVerilog under Verilator with the encod
 
 **Setup slack at the slow corner.** With one register after voting, ROM and the gray-to-binary chain, the stock flow gave -0.43 ns of setup slack at the slow corner with the 5 % derate. The path from thermometer[8] to code[1] took 1.73 ns through ten gates, four of them the XOR chain, after an input delay of 0.70 ns. Mapping against the slow Liberty with a tighter target gave the same netlist. The gray word is now registered and converted on the next edge, which gave +0.109 ns of setup and +0.116 ns of hold slack with no routing or antenna violation. The converter's latency grew from two to three periods, and the readers, the model and the logic bench follow it. The logic bench counted 9,685 failures on the encoder with the old latency, which shows that it checks the latency.
 
-## Corner sines
+## Model against the transistors
+
+The model's figures below come from the clean-clone CI run of commit 4c1bbd6, two mismatch draws a corner. Its 128-sample SNDR is the same tone as the agree bench's, bin 61 near Nyquist, through the noiseless model calibrated at the corner with code 0000. The transistor sines of the other corners are the references of the next section, run before the slice's offset balancing, and the tt sine is the agree bench's own.
+
+| Corner | Transistor sine | Model, first draw | Model, second draw | Model ENOB, 4096 samples |
+|---|---|---|---|---|
+| tt | 30.33 dB | 30.11 dB | 30.41 dB | 4.75 and 4.70 bits |
+| ss_hot | 29.04 dB | 29.75 dB | 29.63 dB | 4.64 and 4.62 bits |
+| ss_cold | 30.81 dB | 29.94 dB | 30.50 dB | 4.77 and 4.77 bits |
+| ff_cold | 30.76 dB | 29.36 dB | 29.76 dB | 4.61 and 4.62 bits |
+
+The model reads 0.6 dB above the transistors at ss_hot and 0.3 to 1.4 dB below them at ss_cold and ff_cold. A single draw of 31 offsets moves the model's SNDR by about 0.4 dB, as the two draws show. At ff_cold the model carries 6.6 to 6.8 mV of memory from the timing deck, against 1.8 to 5.7 mV at the other corners, which is the likeliest reason it reads low there. The agree bench compares the two at tt on one draw of the same netlist, 30.29 against 30.33 dB.
+
+The sigma of one draw's 31 slice offsets came to 1.8 to 3.3 mV over the corners and draws (model and dnl benches), against 2.1 to 2.7 mV from 30 samples of one slice (offset bench at 1.08 V). A sigma of 31 values scatters by about 13 %, and the second draw reads the higher one at every corner, because each sample number carries the same seed at every corner.
+
 
 `make -j4 sine-corners` ran the agree bench's transistor half at three corners and an 11.7 MHz tone at tt, on commit 7603274 with the extracted slice before its offset balancing. The sine at tt near Nyquist comes from CI (README). These are the references for the model.
 
@@ -130,7 +144,7 @@ The first cut gave 27.12 dB and 8.6 LSB at ss_hot, and 26.20 dB and 8.4 LSB at s
 | fs, 1.08 V, 125 C | 14.06 | 0.71 | 50.84 % | 702 ps | 2.26 % | 1.67 mV | 400 ps | 389 ps | 2.26 mV |
 | fs, 1.08 V, -40 C | 16.43 | 0.86 | 50.75 % | 657 ps | 0.37 % | 2.04 mV | 343 ps | 335 ps | 1.31 mV |
 
-The smallest span is 12.84 points, fast and hot at low supply, where the restoring inverter is fastest against a starved current that depends on the supply. The whole converter was not run at the crossings, so the ramp's end transitions there are not measured.
+The smallest span is 12.84 points, fast and hot at low supply, where the restoring inverter is fastest against a starved current that depends on the supply. The whole converter was not run at the crossings, so the ramp's end transitions there are not measured. The crossings and the corner sines were not run again after the slice's netlist was merged and the encoder pipelined (commit 4c1bbd6).
 
 ## Drawn slice
 
@@ -178,6 +192,24 @@ That is about 260 CPU-minutes. The ramp and the sine take about twice their budg
 | KLU instead of Sparse 1.3 | 1,196 and 314 | 229 s |
 | abstol 0.1 nA, vntol 10 uV | 1,199 and 309 | 242 s |
 
-**trtol and the encoder.** ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present, which the encoder's d_cosim and its bridges are. Whole runs at 7 ended in "timestep too small": the agree bench at tt after 10.8 ns, the ramp at ff_cold after 52.7 ns, and with gear integration the ramp at ff_cold after 88.8 ns and at ss_hot after 77 ns. At 4, the ramp passed at the four corners and the sine at tt with the encoder of two periods' latency. With three periods' latency the ramp at 4 then stopped at tt and ss_cold after about 231 to 235 ns, in the whole sign-off run. The decks therefore keep trtol at 1, the ngspice default for such circuits. KLU was not taken, because the kit's notes forbid it for .noise and it saved only 3 % here.
+**trtol and the encoder.** ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present, which the encoder's d_cosim and its bridges are. Whole runs at 7 ended in "timestep too small": the agree bench at tt after 10.8 ns, the ramp at ff_cold after 52.7 ns, and with gear integration the ramp at ff_cold after 88.8 ns and at ss_hot after 77 ns. At 4, the ramp passed at the four corners and the sine at tt with the encoder of two periods' latency. With three periods' latency the ramp at 4 then stopped at tt and ss_cold after about 231 to 235 ns, in the whole sign-off run. The decks therefore keep trtol at 1, the ngspice default for such circuits. This is also why a trtol of 15 on the first cut left the time points unchanged. KLU was not taken, because the kit's notes forbid it for .noise and it saved only 3 % here.
 
 **The merged slice.** The merged netlist keeps Magic's wiring capacitance and junction areas net by net, drops the dummies whose four terminals share one net, and writes each device's fingers as one PSP instance with ng fingers. PSP gives such a device about 7 % less gate capacitance and 22 % less drain capacitance than the same fingers as separate devices (one 4 x 10 um NMOS at tt, 0.6 V on gate and drain), so the merged slice decides about 8 % faster: 482 against 528 ps at ss_hot and 262 against 284 ps at tt (resolve bench against the slice configuration's decision bench). The offset sigma at ss_hot moved from 2.69 to 2.67 mV. We keep the merged netlist for the converter's benches for its CPU time, and the slice's own decision row stays on Magic's netlist.
+
+**The clean-clone run of commit 4c1bbd6.** `.ci/run` took 2,577 s of wall time on 8 cores, against the aim of 30 minutes, and both configurations signed off. The user time of all processes was 301 CPU-minutes. The converter's rows took 2,297 s and its three planted faults 224 s, beside the slice's configuration. Each bench's runs took the following minutes, from the time stamps of their run folders, with every core busy for most of the run.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | Runs | Budget a run (architecture) |
+|---|---|---|---|---|---|---|
+| offset | 7.0 | 4.9 | 5.5 | 6.5 | 30 samples a corner | 0.2 min a sample |
+| decision | | 6.4 | | | ss_hot only, with the tester's search | 4 min |
+| memory | 0.6 | 0.5 | 0.6 | 0.7 | 1 | 1 min |
+| front_end | 1.6 | 1.6 | 2.8 | 1.7 | 1 | none |
+| duty | 1.2 | 1.2 | 1.3 | 1.3 | 1 | 2 min |
+| ramp | 28.9 | 26.6 | 28.6 | 30.5 | 1 | 18 min |
+| agree | 29.2 | | | | 1, with the model's calibration beside it | 22 min |
+| model | 7.0 and 6.9 | 7.3 and 7.0 | 12.2 and 10.9 | 8.0 and 7.5 | 2 draws a corner | 5 min |
+| dnl | 2.7 and 2.6 | 3.1 and 2.8 | 8.2 and 7.0 | 3.3 and 2.9 | 2 draws a corner, at 1.08 V | 2 min |
+| logic | 0.0 | | | | 1 | 6 min with flow |
+| flow | 2.9 | | | | 1 | |
+
+That is about 300 CPU-minutes, against the 190 that 24 minutes on 8 cores hold. The ramps and the sine take a quarter more than their budgets even with the merged slice, because trtol stays at 1. The model and dnl commands take 1.4 to 4 times their budgets and the decision command 1.6 times, most of it the 31-slice offset deck and the timing decks. Their runs at ss_cold took longest, and we have not looked into why. We have not found a lever that brings CI inside 30 minutes without thinning a row's record.
