@@ -1,14 +1,4 @@
-"""Merge the fingers of the extracted slice into multi-finger devices.
-
-Magic writes every finger of a transistor as a device of its own, so the extracted slice
-carries 81 transistors where the schematic has 53, and each costs a PSP evaluation at every
-iteration of the converter's runs. The fingers of one device share gate, bulk and the pair of
-diffusion nets, so we write them back as one device with ng fingers and the junction areas
-and perimeters summed net by net. Dummies with every terminal on one net carry no current and
-no charge, and are left out. Wires, capacitances and resistors pass through unchanged.
-
-Usage: python3 scripts/merge_fingers.py EXTRACTED.spice MERGED.spice
-"""
+"""Magic's extraction of the slice with each device's fingers merged into one instance."""
 
 import re
 import sys
@@ -56,6 +46,11 @@ def parse_device(line):
 
 
 def merge(devices):
+    # Magic writes every finger as a device of its own, 81 transistors where the schematic
+    # has 53, and each costs a PSP evaluation at every iteration of the converter's runs.
+    # The fingers of one device share gate, bulk and the pair of diffusion nets, so they go
+    # back into one device with ng fingers and the areas and perimeters summed net by net.
+    # Dummies with every terminal on one net carry no current and no charge and are left out.
     groups = OrderedDict()
     for device in devices:
         if len({device["d"], device["g"], device["s"], device["b"]}) == 1:
@@ -137,5 +132,5 @@ def main(source_path, target_path):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit(__doc__)
+        sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
     main(sys.argv[1], sys.argv[2])
