@@ -2,9 +2,10 @@
 
 import sys
 
-from touvane import calibrate, trim
+from touvane import calibrate
 from touvane.bench import report
-from touvane.model_bench import search
+from touvane.model_bench import SEED
+from touvane.trim import trim
 
 
 def figures(folder, vdd):
@@ -14,8 +15,7 @@ def figures(folder, vdd):
     front = calibrate.front_end(folder, **tester_condition)
     noise_run = calibrate.noise(folder, **tester_condition)
     tester, _ = calibrate.tester_model(folder, offset_run, front, noise_run)
-    table = search(tester, folder)
-    code = trim.choose_code(table)
+    code, table = trim(tester, folder, seed=SEED)
 
     # the slice clocked by clock_gen at the frozen code, at the corner's own condition
     run = calibrate.timing(folder, code)

@@ -4,30 +4,21 @@ import sys
 
 import numpy as np
 
-from touvane import calibrate, trim
+from touvane import calibrate
 from touvane.bench import report
 from touvane.measure import coherent_sndr_db, enob_bits
+from touvane.model import SIGNAL_AMPLITUDE_V as AMPLITUDE
+from touvane.model import SIGNAL_BIN
+from touvane.model import SIGNAL_SAMPLES as SAMPLES
 from touvane.model import run_model
+from touvane.trim import trim
 
-SAMPLES = 4096
-# bin 1973 of 4096 at 500 MS/s is 240.8 MHz, and odd, so every sample phase is distinct
-SIGNAL_BIN = 1973
-AMPLITUDE = 0.4 * 10 ** (-1 / 20)
+# one noise seed for every code of the tester's sweep
 SEED = 7
 
 # the transistor sine's record, for the comparison with the corner sines
 SHORT_SAMPLES = 128
 SHORT_BIN = 61
-
-
-def search(params, folder):
-    """The tester's sweep: SNDR of each code on the model, every code with the same noise."""
-    table = {}
-    for code in range(calibrate.CODES):
-        codes = run_model(params, code, SAMPLES, folder, tone_bin=SIGNAL_BIN, amplitude_v=AMPLITUDE,
-                          noise=True, seed=SEED)
-        table[code] = coherent_sndr_db(codes, SIGNAL_BIN)
-    return table
 
 
 def figures(folder, vdd):
@@ -37,8 +28,7 @@ def figures(folder, vdd):
 
     # trim at the tester's condition, then freeze the code
     tester, _ = calibrate.tester_model(folder, offset_run, front, noise_run)
-    table = search(tester, folder)
-    code = trim.choose_code(table)
+    code, table = trim(tester, folder, seed=SEED)
     (folder / "trim_search.txt").write_text(
         "".join(f"{key:2d} {value:.3f}\n" for key, value in sorted(table.items())))
 
