@@ -199,14 +199,19 @@ or in a long run, and *schedule* means CI time.
      - The model, dnl and decision benches could not do their block runs in
        their budgets.
      - schedule
-     - Offsets found once per run in about six steps and reused; the
-       decision command at ss_hot only.
-     - Not built yet; the model is pending.
+     - Offsets are found once per run in one deck of 31 slices, five steps
+       over 24 mV, and serve the tester's model too. The T/H comes from a few
+       held steps, and the decision command runs at ss_hot only. The runs
+       still take 1.4 to 4 times their budgets.
+     - model, dnl and decision benches (CI run of commit 4c1bbd6, design
+       notes, Run time).
    * - V8
      - dnl_yield as drafted measured one die 200 times.
      - blocks dnl_yield
-     - Each instance draws its offsets from the run's sigma and trend.
-     - Not built yet; dnl_yield is pending.
+     - Each instance draws its offsets with its own seed from the sigma and
+       quadratic trend of the run's 31 offsets, and the bench prints that
+       sigma and the worst DNL beside the yield.
+     - dnl bench, 96.5 to 100 % over eight runs (CI run of commit 4c1bbd6).
    * - V9
      - The crossings left out the skewed processes.
      - risks trim_nominal and the SR latch
@@ -215,9 +220,12 @@ or in a long run, and *schedule* means CI time.
    * - V10
      - A fault aimed at a model row would take longer than the rest of CI.
      - schedule
-     - The dcc fault is caught by the duty bench, the layout fault by the
-       slice's LVS; the model and encoder faults are aimed at short runs.
-     - dcc and layout faults in CI; the other two are pending.
+     - The dcc fault is caught by the duty bench and the layout fault by the
+       slice's LVS. The TRK driver fault moves the model's held share and is
+       caught by the front_end bench, and the encoder fault by the logic
+       bench.
+     - All four faults in CI (commit 4c1bbd6), 224 s for the converter's
+       three.
    * - V11
      - The encoder's d_cosim output came 1 ns late, so every code was read
        one sample late.

@@ -158,6 +158,8 @@ The smallest span is 12.84 points, fast and hot at low supply, where the restori
 
 **Offset from one-sided coupling.** The drawn slice read -1.54 mV at tt and -3.89 mV at ss_hot with no mismatch, against +0.02 and -0.68 mV on the schematic (offset bench, position 31). The CLKC wire ran beside the IP load column and put 0.85 fF on IP alone, which was most of it. Averaging that one extracted capacitor with its counterpart moved tt to -0.02 mV. CLKC now runs down the axis on Metal4, the two inner latch columns are flipped so that each latch output has one LT strip beside it, the input quad is reordered so that each row mirrors itself, and TS rises on both sides of the pair. The extracted slice then reads -0.06 mV at tt and -1.04 mV at ss_hot. The rest at ss_hot is the PW line, which couples 0.07 fF more onto XP than onto XM. A latch at ss_hot is that sensitive to charge kicked onto one node at the end of reset, so that such a line belongs on the axis.
 
+**A layout fault whose build refused itself.** Once `make layout` also extracted the slice and merged its fingers, the planted missing via stopped the fault's build at signoff's extraction, which refuses a layout that does not match, and signoff counted a build that fails as no catch. Extraction is now the target `extracted`, and the fault builds with `make layout` alone, so the slice's LVS catches it.
+
 **Taller dummies shorted the loads.** Widening the Miller dummies to 30 um in two fingers made them 3 um taller, and their strap landed on the VDD end of the preamplifier loads (LVS). Three fingers of 10 um keep the old height.
 
 ## Run time
