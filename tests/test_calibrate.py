@@ -99,3 +99,15 @@ def test_missing_or_garbled_figures_fail():
         spice.figures("trip = 1\n", ["trip", "t_q_1"])
     with pytest.raises(MeasurementError, match="unreadable"):
         spice.figures("trip = 1.2.3\n", ["trip"])
+
+
+def test_a_started_run_finishes_with_its_log_and_a_failed_one_raises(tmp_path):
+    good = tmp_path / "good.sp"
+    good.write_text("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    text = spice.finish(good, *spice.start(good))
+    assert "v(b) = 5.000000e-01" in text
+
+    bad = tmp_path / "bad.sp"
+    bad.write_text("* broken\nV1 a 0 1\nR1 a 0 1k\nD1 a 0 nosuchmodel\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(MeasurementError, match="ngspice failed"):
+        spice.run(bad)

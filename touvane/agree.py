@@ -1,15 +1,14 @@
 """Sine run of the whole converter in transistors, 128 coherent samples."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from touvane import calibrate
+from touvane import calibrate, spice
 from touvane.bench import report
 from touvane.converter import sampled_codes
 from touvane.measure import MeasurementError, coherent_amplitude, coherent_sndr_db, enob_bits, read_columns
+from touvane.model import SIGNAL_AMPLITUDE_V as AMPLITUDE
 from touvane.model import run_model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,8 +18,6 @@ SAMPLES = 128
 # (11.7 MHz) as the low-frequency reference.
 SIGNAL_BIN = int(os.environ.get("TOUVANE_SIGNAL_BIN", "61"))
 START = 4
-AMPLITUDE = 0.4 * 10 ** (-1 / 20)
-FAILURE = re.compile(r"\berror\b|timestep too small|Message: Warning", re.IGNORECASE)
 
 
 def write_deck(folder):
@@ -35,21 +32,6 @@ def write_deck(folder):
     deck = folder / "agree.sp"
     deck.write_text(text)
     return deck
-
-
-def start_spice(deck):
-    output = open(deck.with_suffix(".log"), "w")
-    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
-                            stderr=subprocess.STDOUT), output
-
-
-def finish_spice(deck, process, output):
-    process.wait()
-    output.close()
-    log = deck.with_suffix(".log")
-    text = log.read_text(errors="replace")
-    if process.returncode != 0 or FAILURE.search(text):
-        raise MeasurementError(f"ngspice failed, see {log}")
 
 
 def model_codes(folder):
@@ -76,14 +58,14 @@ def figures(folder, vdd):
     # The block runs of the model go on while the converter runs, on a core of their own
     # for about a third of its time.
     deck = write_deck(folder)
-    process, output = start_spice(deck)
+    process, output = spice.start(deck)
     try:
         model = model_codes(folder)
     except BaseException:
         process.kill()
         output.close()
         raise
-    finish_spice(deck, process, output)
+    spice.finish(deck, process, output)
     codes = transistor_codes(folder, vdd)
     model_sndr = coherent_sndr_db(model, SIGNAL_BIN)
     (folder / "model_codes.txt").write_text(

@@ -41,17 +41,29 @@ def fill(template, folder, name, vdd=None, temp=None, **fields):
     return deck
 
 
-def run(deck):
-    """Runs a deck in its folder and returns the log; any ngspice error raises."""
+def start(deck):
+    """Starts ngspice on a deck in its folder, for a run that goes on beside other work."""
     deck = Path(deck)
-    log = deck.with_suffix(".log")
-    with open(log, "w") as output:
-        finished = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
-                                  stderr=subprocess.STDOUT)
+    output = open(deck.with_suffix(".log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+                               stderr=subprocess.STDOUT)
+    return process, output
+
+
+def finish(deck, process, output):
+    """Waits for a started run and returns its log; any ngspice error raises."""
+    process.wait()
+    output.close()
+    log = Path(deck).with_suffix(".log")
     text = log.read_text(errors="replace")
-    if finished.returncode != 0 or FAILURE.search(text):
+    if process.returncode != 0 or FAILURE.search(text):
         raise MeasurementError(f"ngspice failed, see {log}")
     return text
+
+
+def run(deck):
+    """Runs a deck in its folder and returns the log; any ngspice error raises."""
+    return finish(deck, *start(deck))
 
 
 def figures(text, names):

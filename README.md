@@ -27,7 +27,7 @@ A real-number SystemVerilog model of the converter (`model/`) runs under Verilat
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` on commit 4c1bbd6, on an 8-core machine, which took 2,577 s of wall time (`build/signoff/touvane/spec/table.md` and `build/signoff/slice/spec/table.md` of that run). The commits after it add the datasheet's plots and table drawn from that run, a run-name option of the plot script with its make target, and the documents. They also let the model and decision benches call the trim procedure's own sweep in place of a copy of it. Fed the block decks' logs of that run, both printed the same figures again (4.63619 bits and 472.233 ps at ss_hot). pytest passed on them, and CI was not run again. Both configurations signed off: the last lines were SIGNOFF PASS for the converter and for the slice, with every planted fault caught. In every converter bench the slices are the extracted netlist of the drawn slice with its fingers merged, and the track-and-hold, ladder, bias and clock blocks are their schematics with estimated wire loads. signoff writes "met on the schematic" for such a mixed run. The slice's own row is on Magic's extracted netlist alone. The model's figures come from the real-number model, calibrated at each corner by short runs of those same transistor netlists.
+The figures below are from one clean-clone run of `.ci/run` on commit 4c1bbd6, on an 8-core machine, which took 2,577 s of wall time (`build/signoff/touvane/spec/table.md` and `build/signoff/slice/spec/table.md` of that run). The commits after it add the datasheet's plots and table drawn from that run, a run-name option of the plot script with its make target, and the documents. They also let the model and decision benches call the trim procedure's own sweep in place of a copy of it, and the agree bench start its transistor run through the shared deck runner. Fed the logs and records of that run, the three printed the same figures again (4.63619 bits and 472.233 ps at ss_hot, 0.0372734 dB at tt). pytest passed on them, and CI was not run again. Both configurations signed off: the last lines were SIGNOFF PASS for the converter and for the slice, with every planted fault caught. In every converter bench the slices are the extracted netlist of the drawn slice with its fingers merged, and the track-and-hold, ladder, bias and clock blocks are their schematics with estimated wire loads. signoff writes "met on the schematic" for such a mixed run. The slice's own row is on Magic's extracted netlist alone. The model's figures come from the real-number model, calibrated at each corner by short runs of those same transistor netlists.
 
 | Row of the specification | Limit | Worst | Where | Source |
 |---|---|---|---|---|
