@@ -27,7 +27,7 @@ A real-number SystemVerilog model of the converter (`model/`) runs under Verilat
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` on commit 4c1bbd6, on an 8-core machine, which took 2,577 s of wall time (`build/signoff/touvane/spec/table.md` and `build/signoff/slice/spec/table.md` of that run). The commits after it add the datasheet's plots and table drawn from that run, a run-name option of the plot script with its make target, and the documents. They also let the model and decision benches call the trim procedure's own sweep in place of a copy of it, and the agree bench start its transistor run through the shared deck runner. Fed the logs and records of that run, the three printed the same figures again (4.63619 bits and 472.233 ps at ss_hot, 0.0372734 dB at tt). pytest passed on them, and CI was not run again. Both configurations signed off: the last lines were SIGNOFF PASS for the converter and for the slice, with every planted fault caught. In every converter bench the slices are the extracted netlist of the drawn slice with its fingers merged, and the track-and-hold, ladder, bias and clock blocks are their schematics with estimated wire loads. signoff writes "met on the schematic" for such a mixed run. The slice's own row is on Magic's extracted netlist alone. The model's figures come from the real-number model, calibrated at each corner by short runs of those same transistor netlists.
+The figures below are from the clean-clone run of `.ci/run` on commit dbb5a23, on an 8-core machine, which took 2,646 s of wall time (`build/signoff/touvane/spec/table.md` and `build/signoff/slice/spec/table.md` of that run). An earlier clean-clone run on commit 4c1bbd6, before the trim sweep, the deck runner and the merge script were tidied, printed the same figures in 2,577 s. Both configurations signed off: the last lines were SIGNOFF PASS for the converter and for the slice, with every planted fault caught. In every converter bench the slices are the extracted netlist of the drawn slice with its fingers merged, and the track-and-hold, ladder, bias and clock blocks are their schematics with estimated wire loads. signoff writes "met on the schematic" for such a mixed run. The slice's own row is on Magic's extracted netlist alone. The model's figures come from the real-number model, calibrated at each corner by short runs of those same transistor netlists.
 
 | Row of the specification | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -55,9 +55,9 @@ The figures below are from one clean-clone run of `.ci/run` on commit 4c1bbd6, o
 | 12.5 mV after full scale at code 1111 (project's own) | 0 wrong | 0 | every corner | transistors |
 | Share of the previous sample at the strobe (project's own) | at most 3 % | 2.13 % | ss_hot | transistors |
 
-The tester's search chose code 0000 at every corner. Its model SNDR is the same for all 16 codes within 0.001 dB at every corner, because the latches resolve well inside the shortest evaluation phase and the memory does not fall with a longer reset, so the tie goes to the lower code (design notes, Model and its calibration). The transistor sine run converted a 238.28 MHz tone at 30.33 dB SNDR, with a fitted amplitude of 14.11 LSB against 14.26 LSB at -1 dBFS, and the model gave 30.29 dB for the same tone. The slow ramp's first, middle and last transitions lay at -373.4, +1.6 and +376.6 mV at tt, read halfway between samples 6.25 mV apart, and at every corner its first code was 0 and its last 31, with no wrap. At ff_cold the end transitions read -385.9 and +382.9 mV, more than a quarter LSB beyond their places, and only part of that is traced (design notes, Whole converter).
+The tester's search chose code 0000 at every corner. Its model SNDR differs by less than 0.01 dB between the 16 codes at every corner, because the latches resolve well inside the shortest evaluation phase and the memory does not fall with a longer reset, so the tie goes to the lower code (design notes, Model and its calibration). The transistor sine run converted a 238.28 MHz tone at 30.33 dB SNDR, with a fitted amplitude of 14.11 LSB against 14.26 LSB at -1 dBFS, and the model gave 30.29 dB for the same tone. The slow ramp's first, middle and last transitions lay at -373.4, +1.6 and +376.6 mV at tt, read halfway between samples 6.25 mV apart, and at every corner its first code was 0 and its last 31, with no wrap. At ff_cold the end transitions read -385.9 and +382.9 mV, more than a quarter LSB beyond their places, and only part of that is traced (design notes, Whole converter).
 
-CI aims at 30 minutes and took 43. The four ramps of 27 to 31 minutes and the sine of 29 minutes set its length, and the model's calibration runs add about 100 CPU-minutes (design notes, Run time).
+CI aims at 30 minutes and took 44. The four ramps of 27 to 31 minutes and the sine of 29 minutes set its length, and the model's calibration runs add about 100 CPU-minutes (design notes, Run time).
 
 ## Use
 

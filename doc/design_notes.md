@@ -214,4 +214,4 @@ That is about 260 CPU-minutes. The ramp and the sine take about twice their budg
 | logic | 0.0 | | | | 1 | 6 min with flow |
 | flow | 2.9 | | | | 1 | |
 
-That is about 300 CPU-minutes, against the 190 that 24 minutes on 8 cores hold. The ramps and the sine take a quarter more than their budgets even with the merged slice, because trtol stays at 1. The model and dnl commands take 1.4 to 4 times their budgets and the decision command 1.6 times, most of it the 31-slice offset deck and the timing decks. Their runs at ss_cold took longest, and we have not looked into why. We have not found a lever that brings CI inside 30 minutes without thinning a row's record.
+That is about 300 CPU-minutes, against the 190 that 24 minutes on 8 cores hold. The ramps and the sine take a quarter more than their budgets even with the merged slice, because trtol stays at 1. The model and dnl commands take 1.4 to 4 times their budgets and the decision command 1.6 times, most of it the 31-slice offset deck and the timing decks. Their runs at ss_cold took longest, and we have not looked into why. We have not found a lever that brings CI inside 30 minutes without thinning a row's record. A second clean-clone run, on commit dbb5a23 after the trim sweep, the deck runner and the merge script were tidied, took 2,646 s and printed every figure the same.
