@@ -65,7 +65,7 @@ A coherent -1 dBFS tone at 240.85 MHz converted by the model at the typical corn
 
     make convert
 
-The whole converter in transistors on a 238.28 MHz tone, 128 codes with their SNDR and fitted amplitude, is the second way. It takes about 25 minutes on one core:
+The whole converter in transistors on a 238.28 MHz tone, 128 codes with their SNDR and fitted amplitude, is the second way. It took 29 minutes on one core of the loaded CI machine, with the model's calibration beside it:
 
     make convert-transistors
 
