@@ -111,3 +111,8 @@ def test_a_started_run_finishes_with_its_log_and_a_failed_one_raises(tmp_path):
     bad.write_text("* broken\nV1 a 0 1\nR1 a 0 1k\nD1 a 0 nosuchmodel\n.control\nop\n.endc\n.end\n")
     with pytest.raises(MeasurementError, match="ngspice failed"):
         spice.run(bad)
+
+
+def test_memory_law_of_one_code_keeps_its_memory_and_never_goes_negative():
+    assert calibrate.memory_law(run(3, 0.55, 0.004)) == {"memory_v": 0.004, "memory_tau_s": 1.0}
+    assert calibrate.memory_law(run(3, 0.55, -0.001))["memory_v"] == 0.0

@@ -158,18 +158,20 @@ def regeneration_parameters(fit):
     return fit["intercept_s"] - fit["tau_regen_s"] * math.log(V_LOGIC / GAIN)
 
 
-def memory_law(first, second):
-    """memory_v and memory_tau_s of m = memory_v exp(-t_reset / tau) from two codes' timing.
+def memory_law(*runs):
+    """memory_v and memory_tau_s of m = memory_v exp(-t_reset / tau) from one or two codes' timing.
 
-    Where the two memories do not fall with a longer reset (both near zero, at the fit's own
-    resolution), we keep the larger one for every reset time, which errs towards more memory.
+    With one code, or where the two memories do not fall with a longer reset, we keep the
+    larger one for every reset time, which errs towards more memory and is exact for a run
+    that converts at that one code.
     """
-    points = sorted(((1 - run["duty"]) * PERIOD, run["memory_v"]) for run in (first, second))
-    (short_reset, short_memory), (long_reset, long_memory) = points
-    if short_memory > 0 and long_memory > 0 and short_memory > 1.5 * long_memory and long_reset > short_reset:
-        tau = (long_reset - short_reset) / math.log(short_memory / long_memory)
-        return {"memory_v": short_memory * math.exp(short_reset / tau), "memory_tau_s": tau}
-    return {"memory_v": max(short_memory, long_memory, 0.0), "memory_tau_s": 1.0}
+    points = sorted(((1 - run["duty"]) * PERIOD, run["memory_v"]) for run in runs)
+    if len(points) == 2:
+        (short_reset, short_memory), (long_reset, long_memory) = points
+        if short_memory > 0 and long_memory > 0 and short_memory > 1.5 * long_memory and long_reset > short_reset:
+            tau = (long_reset - short_reset) / math.log(short_memory / long_memory)
+            return {"memory_v": short_memory * math.exp(short_reset / tau), "memory_tau_s": tau}
+    return {"memory_v": max([memory for _, memory in points] + [0.0]), "memory_tau_s": 1.0}
 
 
 FIRST_HELD = 2
@@ -260,13 +262,10 @@ def parameters(offset_run, front, noise_run, timing_runs, duty_table):
     """The model's parameter set from block runs.
 
     Timing comes from runs at one or two codes, and their mean tau and aperture stand for
-    every code, because the trim moves the clock's duty and not the latch. With one code
-    its memory stands for every reset time, which is exact for the one code that a run
-    at a frozen code converts.
+    every code, because the trim moves the clock's duty and not the latch.
     """
-    taus = [run["tau_regen_s"] for run in timing_runs]
     fit = {"intercept_s": float(np.mean([run["intercept_s"] for run in timing_runs])),
-           "tau_regen_s": float(np.mean(taus))}
+           "tau_regen_s": float(np.mean([run["tau_regen_s"] for run in timing_runs]))}
     return {"period_s": PERIOD, "lsb_v": LSB,
             "th_gain": front["th_gain"], "th_pedestal_v": front["th_pedestal_v"],
             "th_delay_s": front["th_delay_s"], "th_delay_slope_s_per_v": 0.0,
@@ -274,8 +273,7 @@ def parameters(offset_run, front, noise_run, timing_runs, duty_table):
             "gain": GAIN, "tau_regen_s": fit["tau_regen_s"],
             "t_aperture_s": regeneration_parameters(fit), "v_logic_v": V_LOGIC,
             "eval_overhead_s": float(np.mean([run["sr_delay_s"] for run in timing_runs])),
-            **(memory_law(*timing_runs) if len(timing_runs) == 2
-               else {"memory_v": max(timing_runs[0]["memory_v"], 0.0), "memory_tau_s": 1.0}),
+            **memory_law(*timing_runs),
             "noise_sigma_v": noise_run["noise_sigma_v"],
             "offset_v": [float(value) for value in offset_run["offset_v"]],
             "duty": [float(value) for value in duty_table]}

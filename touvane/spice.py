@@ -31,7 +31,7 @@ def fill(template, folder, name, vdd=None, temp=None, **fields):
               "CONDITION": condition_lines(vdd, temp)}
     values.update(fields)
 
-    # longest names first, so $SLICES never matches inside $SLICES_LOAD
+    # longest names first, so a field never replaces the start of a longer one
     for key in sorted(values, key=len, reverse=True):
         text = text.replace(f"${key}", values[key])
     if re.search(r"\$[A-Z][A-Z_]+\b", text):
