@@ -34,6 +34,8 @@ Cwire_clkc CLKC 0 150f
 * 31 slices, each with its own input on its own hold capacitors
 $SLICES
 
+$START
+
 .control
 $SEARCH
 .endc

@@ -4,9 +4,11 @@
 .include $ROOT/cells/slice_bank.spice
 .include $ROOT/cells/adc.spice
 .include $ROOT/benches/converter_fixture.spice
-* The register output follows CLKD by a clock-to-output delay. The default of 1 ns would move
-* every code one sample late against the reader.
-.model encoder_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/encoder.vvp"] delay=10p
+* The register output follows CLKD by a clock-to-output delay, about the kit's flip-flop at
+* 0.13 to 0.29 ns. The default of 1 ns would move every code one sample late against the
+* reader. A delay above the maximum step of 100 ps also keeps d_cosim from cutting a step back
+* to its output time. At 10 ps the ramp at tt and a trtol of 7 ended in "timestep too small".
+.model encoder_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/encoder.vvp"] delay=150p
 
 .param samples=140
 .param start=4
@@ -22,8 +24,11 @@ VINN INNSRC 0 pwl(0 {vcm + span/4} {start * period} {vcm + span/4} {(start + sam
 
 .control
 save v(CLKSRC) v(INPSRC) v(INNSRC) v(D0) v(D1) v(D2) v(D3) v(D4) i(VDD) i(VREFP)
-* The encoder's A devices make XSPICE cut trtol to 1 for the whole circuit. We keep that: whole
-* runs at a trtol of 7 and of 4 ended in "timestep too small" at some corners.
+* The encoder's A devices make XSPICE cut trtol to 1 for the whole circuit. The ramp runs at
+* ngspice's analog default of 7 instead, in about half the time. Against trtol 1 a transition
+* moved by at most one sample and power by at most 2.7 %. If a run ends in "timestep too
+* small", remove the line to go back to 1.
+set xtrtol=7
 run
 linearize v(CLKSRC) v(INPSRC) v(INNSRC) v(D0) v(D1) v(D2) v(D3) v(D4) i(VDD) i(VREFP)
 wrdata ramp.txt v(CLKSRC) v(INPSRC)-v(INNSRC) v(D0) v(D1) v(D2) v(D3) v(D4) i(VDD) i(VREFP)

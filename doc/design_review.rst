@@ -230,8 +230,8 @@ or in a long run, and *schedule* means CI time.
      - The encoder's d_cosim output came 1 ns late, so every code was read
        one sample late.
      - risks the ramp rows and the model agreement
-     - The d_cosim model has a 10 ps delay, and the ramp prints its middle
-       transition.
+     - The d_cosim model has a 150 ps delay, near the kit's flip-flop clock
+       to output, and the ramp prints its middle transition.
      - ramp bench, middle_transition_mv at every corner.
    * - V12
      - The end thresholds sat about 0.7 LSB inside the full scale.

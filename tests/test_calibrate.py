@@ -116,3 +116,24 @@ def test_a_started_run_finishes_with_its_log_and_a_failed_one_raises(tmp_path):
 def test_memory_law_of_one_code_keeps_its_memory_and_never_goes_negative():
     assert calibrate.memory_law(run(3, 0.55, 0.004)) == {"memory_v": 0.004, "memory_tau_s": 1.0}
     assert calibrate.memory_law(run(3, 0.55, -0.001))["memory_v"] == 0.0
+
+
+def test_written_node_voltages_become_nodesets(tmp_path):
+    written = tmp_path / "start.ic"
+    written.write_text("* Intermediate Transient Solution\n* Recorded at simulation time: 0\n"
+                       ".ic v(vdd) = 1.08\n.ic v(xs1.xp) = 0.767875\n")
+    spice.nodeset(written, tmp_path / "start.spice")
+    assert (tmp_path / "start.spice").read_text() == ".nodeset v(vdd) = 1.08\n.nodeset v(xs1.xp) = 0.767875\n"
+
+
+@pytest.mark.parametrize("text", ["* header only\n", ".ic v(vdd) = 1.08\nv(q1) 0.5\n"])
+def test_missing_or_garbled_node_voltages_fail(tmp_path, text):
+    written = tmp_path / "start.ic"
+    written.write_text(text)
+    with pytest.raises(MeasurementError):
+        spice.nodeset(written, tmp_path / "start.spice")
+
+
+def test_node_voltages_never_written_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        spice.nodeset(tmp_path / "start.ic", tmp_path / "start.spice")

@@ -2,6 +2,7 @@
 
 import math
 import os
+from pathlib import Path
 
 import numpy as np
 
@@ -75,7 +76,16 @@ def offsets(folder, vdd=None, temp=None):
     The offset against the ideal threshold carries the ladder's own error as well, which the
     model needs for its end thresholds.
     """
-    deck = spice.fill("calibrate_offsets.sp", folder, "offsets", vdd, temp, **offset_deck_fields())
+    # The operating point of 31 slices in reset took a minute of gmin and source stepping at
+    # ss_cold, and each step of the search repeats it. One run finds it once and writes its node
+    # voltages, which the search then takes as a start and solves again from there.
+    fields = offset_deck_fields()
+    start = spice.fill("calibrate_offsets.sp", folder, "offsets_start", vdd, temp,
+                       SLICES=fields["SLICES"], START="", SEARCH="op\nwrnodev offsets_start.ic")
+    spice.run(start)
+    spice.nodeset(Path(folder) / "offsets_start.ic", Path(folder) / "offsets_start.spice")
+    deck = spice.fill("calibrate_offsets.sp", folder, "offsets", vdd, temp,
+                      START=".include offsets_start.spice", **fields)
     names = [f"trip.{k}" for k in range(1, LEVELS + 1)] + [f"tap.{k}" for k in range(1, LEVELS + 1)]
     printed = spice.figures(spice.run(deck), names)
     trip = np.array([printed[f"trip.{k}"] for k in range(1, LEVELS + 1)])

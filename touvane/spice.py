@@ -66,6 +66,22 @@ def run(deck):
     return finish(deck, *start(deck))
 
 
+def nodeset(written, deck_file):
+    """Turns the node voltages that wrnodev wrote into .nodeset cards of a deck of its own."""
+    if not Path(written).is_file():
+        raise MeasurementError(f"{written}: ngspice wrote no node voltages")
+    cards = []
+    for line in Path(written).read_text().splitlines():
+        if line.startswith("*") or not line.strip():
+            continue
+        if not line.startswith(".ic "):
+            raise MeasurementError(f"{written}: unreadable line: {line.strip()}")
+        cards.append(".nodeset " + line[len(".ic "):])
+    if not cards:
+        raise MeasurementError(f"{written}: no node voltages")
+    Path(deck_file).write_text("\n".join(cards) + "\n")
+
+
 def figures(text, names):
     """The last printed value of each name; a missing or unreadable one raises."""
     found = {}

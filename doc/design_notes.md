@@ -81,7 +81,7 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **End thresholds at ff_cold.** With the 3.1 kohm ladder the ramp's end transitions lie at -373.4 and +376.6 mV at tt and at -373.4 and +370.4 mV at ss_hot and ss_cold, each read halfway between two samples of the ramp's 6.25 mV grid, so within a quarter LSB of their places. At ff_cold they read -385.9 and +382.9 mV (ramp bench, CI run of commit 4c1bbd6), so the true transitions lie between 382.8 and 389.0 mV below zero and between 379.7 and 386.0 mV above. The code error there is 1 LSB, as at tt. The model's calibration runs explain part of it. The end slices trip at -371.9 and +371.9 mV at ff_cold in DC (31-slice offset deck, model bench), inside their places as at the other corners, but the front end's gain is 0.985 there against 0.995 to 0.999 at the other corners (front-end fit, model bench). That moves the end transitions out to about -377.6 and +377.6 mV. The remaining 2 to 11 mV have not been traced, and this stays open.
 
-**Every code one sample late.** The d_cosim model of the encoder had no delay, so it took XSPICE's default of 1 ns, and D changed after the reader's instant at the hold edge plus two periods. Every ramp transition appeared one sample late. The model now carries a 10 ps clock-to-output delay, and the ramp prints its middle and end transitions.
+**Every code one sample late.** The d_cosim model of the encoder had no delay, so it took XSPICE's default of 1 ns, and D changed after the reader's instant at the hold edge plus two periods. Every ramp transition appeared one sample late. The model then took a 10 ps clock-to-output delay, now 150 ps (Run time), and the ramp prints its middle and end transitions.
 
 ## Model and its calibration
 
@@ -215,3 +215,19 @@ That is about 260 CPU-minutes. The ramp and the sine take about twice their budg
 | flow | 2.9 | | | | 1 | |
 
 That is about 300 CPU-minutes, against the 190 that 24 minutes on 8 cores hold. The ramps and the sine take a quarter more than their budgets even with the merged slice, because trtol stays at 1. The model and dnl commands take 1.4 to 4 times their budgets and the decision command 1.6 times, most of it the 31-slice offset deck and the timing decks. Their runs at ss_cold took longest, and we have not looked into why. We have not found a lever that brings CI inside 30 minutes without thinning a row's record. A second clean-clone run, on commit dbb5a23 after the trim sweep, the deck runner and the merge script were tidied, took 2,646 s and printed every figure the same.
+
+**Operating points of the 31-slice offset deck.** Each of the deck's five search steps began with an operating point of 31 comparators in reset, and at ss_cold that point needed dynamic gmin stepping, true gmin stepping and source stepping: 60 s for the first point against 8 s for the transient of the step after it (one mismatch draw of the CI run of dbb5a23, rerun alone with `rusage`). At tt the point took 6.5 s and its step 10.6 s. The deck is now run twice. A first run finds the operating point once and writes its node voltages with `wrnodev`, and the search takes them as `.nodeset` cards, so that each step's point converges in a few iterations. At ss_cold the deck then took 175 s against 503 s in that CI run, and a model run at ss_cold 5.5 to 6 minutes against 11 to 12.6. The search ends on the same trip points except where a step decides within its own resolution: on the two draws at ss_cold, 1 and 5 of the 31 slices moved by one step of 0.75 mV, and the model's ENOB there moved from 4.770 and 4.769 to 4.771 and 4.765 bits (model bench, signoff sim at ss_cold). The dnl bench at tt printed the same figures as in the CI run, in 1.5 minutes a draw.
+
+**trtol above 1 after all.** ngspice's d_cosim cuts an analog step back to the time of its own output whenever that output comes more than its delay before the end of the step (its source, read in the look-ups), and with a 10 ps delay and steps of up to 100 ps that can happen at every clock. With the delay at 150 ps, above the largest step and close to the kit's flip-flop clock-to-output of 0.13 ns (fast) to 0.29 ns (slow Liberty, light load), the ramp at a trtol of 7 ran whole at all four corners in 12.5 to 16.3 minutes, with six to eight runs on the machine, against 27 to 31 minutes at 1 in the CI run of 4c1bbd6. At 10 ps it had ended at tt after 18.8 ns. Against the CI run of dbb5a23 at trtol 1, some transitions moved by one sample of 6.25 mV, the middle transition at tt and ff_cold read -4.6 against +1.6 mV, the end transitions at ff_cold -379.6 and +376.6 against -385.9 and +382.9 mV, and power moved by 0.6 % at tt and 2.7 % at ff_cold (18.75 against 18.27 mW). Every row gave the same verdict with the same code error of 1 LSB.
+
+The sine at tt did not run whole at 7. It ended in "timestep too small" at 78.9 ns, just after a CLKD edge that the step before had crossed in one 100 ps step. A d_cosim queue of 1024 events ended at the same time, and the deck without its output bridges or with 100 ps bridge edges at 74.8 and 78.9 ns, so neither the queue nor the bridges is the cause, which we have not found. At 4 it ended after 118.9 ns. At 7 with a 50 ps step limit it ran whole in 8,006 time points (708 s), but 30 of the 128 codes moved by one and the SNDR read 30.50 against 30.33 dB. At 2 it ran whole in 10,105 time points (854 s), where trtol 1 takes about 13,300, scaled from 1,468 in the first 30 ns, and 7 codes moved by one, for 30.19 dB. The sine therefore runs at 2 and the ramps at 7, each with a note in its deck to go back to 1 should a run end early.
+
+| Deck | trtol | Step limit | Ended | Time points | Codes moved against trtol 1 |
+|---|---|---|---|---|---|
+| ramp, four corners | 7 | 100 ps | whole | | transitions by at most one sample |
+| ramp, tt, 10 ps output delay | 7 | 100 ps | at 18.8 ns | | |
+| sine, tt | 7 | 100 ps | at 78.9 ns | | |
+| sine, tt | 4 | 100 ps | at 118.9 ns | | |
+| sine, tt | 7 | 50 ps | whole | 8,006 | 30 of 128 |
+| sine, tt | 2 | 100 ps | whole | 10,105 | 7 of 128 |
+| sine, tt, first 30 ns | 1 | 100 ps | | 1,468 | |
