@@ -27,7 +27,7 @@ A real-number SystemVerilog model of the converter (`model/`) runs under Verilat
 
 ## Results
 
-The figures below are from the clean-clone run of `.ci/run` on commit dbb5a23, on an 8-core machine, which took 2,646 s of wall time (`build/signoff/touvane/spec/table.md` and `build/signoff/slice/spec/table.md` of that run). An earlier clean-clone run on commit 4c1bbd6, before the trim sweep, the deck runner and the merge script were tidied, printed the same figures in 2,577 s. Both configurations signed off: the last lines were SIGNOFF PASS for the converter and for the slice, with every planted fault caught. In every converter bench the slices are the extracted netlist of the drawn slice with its fingers merged, and the track-and-hold, ladder, bias and clock blocks are their schematics with estimated wire loads. signoff writes "met on the schematic" for such a mixed run. The slice's own row is on Magic's extracted netlist alone. The model's figures come from the real-number model, calibrated at each corner by short runs of those same transistor netlists.
+The figures below are from the clean-clone run of `.ci/run` on commit 94d66be, on an 8-core machine, which took 1,649 s of wall time (`build/signoff/touvane/spec/table.md` and `build/signoff/slice/spec/table.md` of that run). Both configurations signed off: the last lines were SIGNOFF PASS for the converter and for the slice, with every planted fault caught. In every converter bench the slices are the extracted netlist of the drawn slice with its fingers merged, and the track-and-hold, ladder, bias and clock blocks are their schematics with estimated wire loads. signoff writes "met on the schematic" for such a mixed run. The slice's own row is on Magic's extracted netlist alone. The model's figures come from the real-number model, calibrated at each corner by short runs of those same transistor netlists.
 
 | Row of the specification | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -39,9 +39,9 @@ The figures below are from the clean-clone run of `.ci/run` on commit dbb5a23, o
 | Duty cycle at code 0000 | 48 to 52 % | 51.41 % | ff_cold | transistors |
 | Missing codes on the slow ramp | 0 | 0 | every corner | transistors |
 | Largest code error on the slow ramp | at most 1 LSB | 1 LSB | every corner | transistors |
-| Power from 1.2 V, ladder in, encoder out | at most 24 mW | 14.91 mW | tt | transistors |
-| ENOB of the transistors, 128 samples, -1 dBFS | at least 4.3 bits | 4.75 bits | tt | transistors |
-| Model against transistor SNDR | at most 1.5 dB | 0.04 dB | tt | model and transistors |
+| Power from 1.2 V, ladder in, encoder out | at most 24 mW | 15.00 mW | tt | transistors |
+| ENOB of the transistors, 128 samples, -1 dBFS | at least 4.3 bits | 4.72 bits | tt | transistors |
+| Model against transistor SNDR | at most 1.5 dB | 0.10 dB | tt | model and transistors |
 | ENOB on the model after trim | at least 4.3 bits | 4.61 bits | ff_cold, first draw | model |
 | ENOB on the model after trim, stretch | at least 4.6 bits | 4.61 bits | ff_cold, first draw | model |
 | DNL yield of 200 model instances at 1.08 V | at least 95 % | 96.5 % | ss_hot, second draw | model |
@@ -55,17 +55,17 @@ The figures below are from the clean-clone run of `.ci/run` on commit dbb5a23, o
 | 12.5 mV after full scale at code 1111 (project's own) | 0 wrong | 0 | every corner | transistors |
 | Share of the previous sample at the strobe (project's own) | at most 3 % | 2.13 % | ss_hot | transistors |
 
-The tester's search chose code 0000 at every corner. Its model SNDR differs by less than 0.01 dB between the 16 codes at every corner, because the latches resolve well inside the shortest evaluation phase and the memory does not fall with a longer reset, so the tie goes to the lower code (design notes, Model and its calibration). The transistor sine run converted a 238.28 MHz tone at 30.33 dB SNDR, with a fitted amplitude of 14.11 LSB against 14.26 LSB at -1 dBFS, and the model gave 30.29 dB for the same tone. The slow ramp's first, middle and last transitions lay at -373.4, +1.6 and +376.6 mV at tt, read halfway between samples 6.25 mV apart, and at every corner its first code was 0 and its last 31, with no wrap. At ff_cold the end transitions read -385.9 and +382.9 mV, more than a quarter LSB beyond their places, and only part of that is traced (design notes, Whole converter).
+The tester's search chose code 0000 at every corner. Its model SNDR differs by less than 0.01 dB between the 16 codes at every corner, because the latches resolve well inside the shortest evaluation phase and the memory does not fall with a longer reset, so the tie goes to the lower code (design notes, Model and its calibration). The transistor sine run converted a 238.28 MHz tone at 30.19 dB SNDR, with a fitted amplitude of 14.04 LSB against 14.26 LSB at -1 dBFS, and the model gave 30.29 dB for the same tone. The slow ramp's first, middle and last transitions lay at -379.6, -4.6 and +376.6 mV at tt and ff_cold, and at -373.4, +1.6 and +370.4 mV at ss_hot, read halfway between samples 6.25 mV apart, so every one lies within a quarter LSB of its place. At every corner the ramp's first code was 0 and its last 31, with no wrap. The whole-converter runs now take a larger time step than before (design notes, Run time). At the tighter setting of the earlier CI runs the same ramp read -385.9 and +382.9 mV at ff_cold, beyond a quarter LSB, and we have not settled which setting is nearer the truth there.
 
-CI aims at 30 minutes and took 44. The four ramps of 27 to 31 minutes and the sine of 29 minutes set its length, and the model's calibration runs add about 100 CPU-minutes (design notes, Run time).
+CI aims at 30 minutes and took 27.5, with 181 CPU-minutes of user time. The sine of 18.5 minutes and the four ramps of 11 to 15 minutes are its longest runs, and the model's commands take about 63 CPU-minutes (design notes, Run time). The earlier clean-clone runs on commits 4c1bbd6 and dbb5a23 printed the figures of the tighter setting in 2,577 and 2,646 s.
 
 ## Use
 
-A coherent -1 dBFS tone at 240.85 MHz converted by the model at the typical corner. The command first runs the short transistor decks that calibrate the model (the 31 offsets, the front end, the noise, the duty cycles and the latch timing at the tester's condition and at tt), lets the tester's search choose the trim code, and then prints the 4096 codes with their SNDR and ENOB. It took 5.5 minutes on one core (4.75 bits at code 0000):
+A coherent -1 dBFS tone at 240.85 MHz converted by the model at the typical corner. The command first runs the short transistor decks that calibrate the model (the 31 offsets, the front end, the noise, the duty cycles and the latch timing at the tester's condition and at tt), lets the tester's search choose the trim code, and then prints the 4096 codes with their SNDR and ENOB. It took 5 minutes on one core with the slice's extraction (4.75 bits at code 0000):
 
     make convert
 
-The whole converter in transistors on a 238.28 MHz tone, 128 codes with their SNDR and fitted amplitude, is the second way. It took 29 minutes on one core of the loaded CI machine, with the model's calibration beside it:
+The whole converter in transistors on a 238.28 MHz tone, 128 codes with their SNDR and fitted amplitude, is the second way. It took 18.5 minutes on one core of the loaded CI machine, with the model's calibration beside it:
 
     make convert-transistors
 

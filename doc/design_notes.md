@@ -114,7 +114,7 @@ The model's figures below come from the clean-clone CI run of commit 4c1bbd6, tw
 | ss_cold | 30.81 dB | 29.94 dB | 30.50 dB | 4.77 and 4.77 bits |
 | ff_cold | 30.76 dB | 29.36 dB | 29.76 dB | 4.61 and 4.62 bits |
 
-The model reads 0.6 dB above the transistors at ss_hot and 0.3 to 1.4 dB below them at ss_cold and ff_cold. A single draw of 31 offsets moves the model's SNDR by about 0.4 dB, as the two draws show. At ff_cold the model carries 6.6 to 6.8 mV of memory from the timing deck, against 1.8 to 5.7 mV at the other corners, which is the likeliest reason it reads low there. The agree bench compares the two at tt on one draw of the same netlist, 30.29 against 30.33 dB.
+The model reads 0.6 dB above the transistors at ss_hot and 0.3 to 1.4 dB below them at ss_cold and ff_cold. A single draw of 31 offsets moves the model's SNDR by about 0.4 dB, as the two draws show. At ff_cold the model carries 6.6 to 6.8 mV of memory from the timing deck, against 1.8 to 5.7 mV at the other corners, which is the likeliest reason it reads low there. The agree bench compares the two at tt on one draw of the same netlist, 30.29 against 30.33 dB. In the CI run of 94d66be, whose sine runs at a trtol of 2 (Run time), it read 30.29 against 30.19 dB.
 
 The sigma of one draw's 31 slice offsets came to 1.8 to 3.3 mV over the corners and draws (model and dnl benches), against 2.1 to 2.7 mV from 30 samples of one slice (offset bench at 1.08 V). A sigma of 31 values scatters by about 13 %, and the second draw reads the higher one at every corner, because each sample number carries the same seed at every corner.
 
