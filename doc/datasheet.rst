@@ -73,7 +73,7 @@ In the project the same search runs on the real-number model (``touvane/trim.py`
 Results
 -------
 
-Every row below is judged at its worst corner and mismatch draw in the clean-clone CI run of commit 94d66be, where both the converter's and the slice's configurations signed off. The table and the plots are written by ``scripts/plot_datasheet.py`` from that run (``make datasheet``). Transistor figures simulate the slice's extracted netlist with its fingers merged, beside the schematics of the track-and-hold, ladder, bias and clock blocks with estimated wire loads. Model figures come from the real-number model calibrated at the same corner by short runs of those netlists. The slice's own decision time, on Magic's extracted netlist alone, is 527.5 ps at ss_hot against the same 700 ps limit.
+Every row below is judged at its worst corner and mismatch draw in the clean-clone CI run of commit 94d66be, where both the converter's and the slice's configurations signed off. The table and the plots are written by ``scripts/plot_datasheet.py`` from that run (``make datasheet``). Transistor figures simulate the slice's extracted netlist with its fingers merged, beside the schematics of the track-and-hold, ladder, bias and clock blocks with estimated wire loads. Model figures come from the real-number model calibrated at the same corner by short runs of those netlists. The slice's own decision time, on Magic's extracted netlist alone, is 527.5 ps at ss_hot against the same 700 ps limit. Outside the corners of CI, with ff devices at 1.08 V and 125 C, 30 offset samples give a sigma of 3.23 mV, over the 3 mV limit, and the case is open.
 
 The tester's search chose code 0000 at every corner, because the model's SNDR differs by less than 0.01 dB between codes there, and the lower code wins a tie. The noise of the model is an estimate from .noise of the preamplifier and kT/C of the hold capacitors (0.18 to 0.31 mV over the corners), because ngspice has no periodic noise analysis.
 

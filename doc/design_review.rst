@@ -4,8 +4,7 @@ Design review
 The plan was reviewed twice by readers who had only the specification and the
 plan. The first review (R1 to R10) changed the plan before any circuit was
 drawn. The second (S1 to S5) came after the plan was fixed. Each of its cases
-whose part exists was run on the shortest simulation that shows it, and the
-others stand on the pending list with the rule that they set.
+was run on the shortest simulation that shows it once its part was built.
 
 The first cut was then reviewed against its own runs (V1 to V13). The changes
 that followed to the comparator, the clocking, the preamplifier and the ladder
@@ -79,8 +78,8 @@ or in a long run, and *schedule* means CI time.
      - blocks decision_time
      - decision becomes a command bench that builds the model at ss_hot and
        searches the code itself.
-     - Not built yet. The decision deck runs at code 0000 and the row is
-       pending.
+     - decision bench at ss_hot: the tester's search froze code 0000 and
+       the slice decided in 472 ps (CI run of commit 94d66be).
    * - R7
      - The offset budget left out the kit's dl, dw and factuo terms and had
        no comparator line.
@@ -94,7 +93,8 @@ or in a long run, and *schedule* means CI time.
      - risks model_enob and model_agreement
      - An SNDR budget with the T/H at -40 dBc, and a noiseless model for the
        agreement run.
-     - agree bench (transistor half now); the model half is pending.
+     - agree bench, both halves: 30.19 dB on the transistors against
+       30.29 dB on the model at tt (CI run of commit 94d66be).
    * - R9
      - The runs the rows ask for do not fit 30 minutes of CI.
      - schedule
@@ -106,7 +106,9 @@ or in a long run, and *schedule* means CI time.
      - risks the procedure's tests
      - Two SNDR values within 0.01 dB tie, and the model uses the same noise
        at every code.
-     - Not built yet; the trim procedure is pending.
+     - tests/test_trim.py, with a tie, the best code first and last, and a
+       missing or garbled table; the model bench gives every code of the
+       search one noise seed.
    * - S1
      - The tester trims once, but each corner re-trims at its own supply and
        temperature, which hides a code that fails hot or cold.
@@ -114,8 +116,9 @@ or in a long run, and *schedule* means CI time.
      - The tester trims at 1.08 V and 27 C with the corner's process, the
        code is frozen, and the rows are judged at the corner's own supply and
        temperature.
-     - Not built yet; the rule stands in the pending entry of the trim
-       procedure.
+     - model and decision benches: the duty and timing decks of the search
+       run at 1.08 V and 27 C, and the corner's own runs take the frozen
+       code (CI run of commit 94d66be).
    * - S2
      - In reset the input pair can pull an output node to a NAND threshold at
        1.08 V, so a far-away next sample overwrites the SR latch before the
@@ -131,13 +134,18 @@ or in a long run, and *schedule* means CI time.
      - risks the flow's slack rows
      - The flow gets minimum and maximum input delays for T and fails on
        unconstrained inputs.
-     - Not built yet; the rule stands in the pending entry of the flow.
+     - flow bench: T arrives between 0.10 and 0.70 ns, and an unconstrained
+       port fails the bench; setup slack +0.109 ns and hold slack
+       +0.116 ns (CI run of commit 94d66be).
    * - S4
      - No row judges offset or decision time on the extracted slice.
      - blocks the "after extraction" clause
      - A configuration of kind analog for the slice holds offset_sigma and
        decision_time on the extracted netlist.
-     - Not built yet; the drawn slice is pending with that configuration.
+     - slice configuration: DRC, LVS and 527.5 ps at ss_hot on Magic's
+       extracted netlist. The offset bench of the converter's configuration
+       simulates the extracted slice with its fingers merged (CI run of
+       commit 94d66be).
    * - S5
      - Built as first described, the dcc strobes on the hold edge, because
        the NAND's rising edge follows its direct input's falling edge.
@@ -188,7 +196,9 @@ or in a long run, and *schedule* means CI time.
        and the two configurations start side by side.
      - design notes, Run time. The aim of 20 minutes is not met: the
        clean-clone run took 2,963 s, because the extracted slice's
-       finger-by-finger devices cost more than the levers saved.
+       finger-by-finger devices cost more than the levers saved. With the
+       fingers merged and the whole-converter runs at a trtol above 1 it
+       took 1,649 s (commit 94d66be).
    * - V6
      - The slice benches clocked the comparator with 30 ps edges.
      - risks offset_sigma and the decision rows
@@ -330,8 +340,10 @@ or in a long run, and *schedule* means CI time.
        minutes.
      - schedule
      - The offset deck runs at a relative tolerance of 1e-3, which found the
-       same 31 trip points as 1e-4, with five bisection steps. CI still
-       exceeds its aim, which the design notes record with each bench's time.
+       same 31 trip points as 1e-4, with five bisection steps, and starts its
+       search from one written operating point. CI took 1,649 s on commit
+       94d66be, and the model commands at ss_cold and ff_cold still take a
+       third more than their budget.
      - design notes, Run time.
    * - X5
      - A search window centred on the ideal threshold would clip the end

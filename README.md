@@ -59,6 +59,8 @@ The tester's search chose code 0000 at every corner. Its model SNDR differs by l
 
 CI aims at 30 minutes and took 27.5, with 181 CPU-minutes of user time. The sine of 18.5 minutes and the four ramps of 11 to 15 minutes are its longest runs, and the model's commands take about 63 CPU-minutes (design notes, Run time). The earlier clean-clone runs on commits 4c1bbd6 and dbb5a23 printed the figures of the tighter setting in 2,577 and 2,646 s.
 
+One case outside CI's corners is open and stands in `signoff/pending`. With ff devices at 1.08 V and 125 C, a crossing that `make crossings` runs, 30 offset samples give a sigma of 3.23 mV against the limit of 3 mV, because the preamplifier's gain falls to about 1.6 at 125 C (design notes, Crossings).
+
 ## Use
 
 A coherent -1 dBFS tone at 240.85 MHz converted by the model at the typical corner. The command first runs the short transistor decks that calibrate the model (the 31 offsets, the front end, the noise, the duty cycles and the latch timing at the tester's condition and at tt), lets the tester's search choose the trim code, and then prints the 4096 codes with their SNDR and ENOB. It took 5 minutes on one core with the slice's extraction (4.75 bits at code 0000):

@@ -128,6 +128,15 @@ The sigma of one draw's 31 slice offsets came to 1.8 to 3.3 mV over the corners 
 | ff_cold | 238.28 MHz, bin 61 | 30.76 dB | 4.82 bits | 13.75 LSB |
 | tt | 11.72 MHz, bin 3 | 30.28 dB | 4.74 bits | 14.13 LSB |
 
+On commit f0ef2e7, with the merged slice, the pipelined encoder and the sine at a trtol of 2 as in the CI run of 94d66be, `make -j4 sine-corners` gave the following. Each run also printed its model half, the noiseless model calibrated at the same corner, against which it stays within the 1.5 dB of model_agreement.
+
+| Corner | Tone | SNDR | ENOB | Fitted amplitude | Model, noiseless |
+|---|---|---|---|---|---|
+| ss_hot | 238.28 MHz, bin 61 | 29.10 dB | 4.54 bits | 13.50 LSB | 30.05 dB |
+| ss_cold | 238.28 MHz, bin 61 | 30.40 dB | 4.76 bits | 13.90 LSB | 30.94 dB |
+| ff_cold | 238.28 MHz, bin 61 | 30.11 dB | 4.71 bits | 13.96 LSB | 30.45 dB |
+| tt | 11.72 MHz, bin 3 | 30.35 dB | 4.75 bits | 14.18 LSB | 29.85 dB |
+
 The first cut gave 27.12 dB and 8.6 LSB at ss_hot, and 26.20 dB and 8.4 LSB at ss_cold. A -1 dBFS tone is 14.26 LSB, so near Nyquist the converter now keeps 91 % of its input at ss_hot and 95 % at ss_cold. The T/H alone, with TRK and TRKB from clock_gen (track_hold bench, signoff sim at each corner, commit e7ea4a4), gives an SNDR of its held samples of 56.4 dB at tt, 53.9 dB at ss_hot, 60.1 dB at ss_cold and 59.3 dB at ff_cold, and a full-scale step that arrives at the start of tracking leaves 5.9, 22.5, 21.9 and 6.6 mV.
 
 ## Crossings
@@ -144,7 +153,21 @@ The first cut gave 27.12 dB and 8.6 LSB at ss_hot, and 26.20 dB and 8.4 LSB at s
 | fs, 1.08 V, 125 C | 14.06 | 0.71 | 50.84 % | 702 ps | 2.26 % | 1.67 mV | 400 ps | 389 ps | 2.26 mV |
 | fs, 1.08 V, -40 C | 16.43 | 0.86 | 50.75 % | 657 ps | 0.37 % | 2.04 mV | 343 ps | 335 ps | 1.31 mV |
 
-The smallest span is 12.84 points, fast and hot at low supply, where the restoring inverter is fastest against a starved current that depends on the supply. The whole converter was not run at the crossings, so the ramp's end transitions there are not measured. The crossings and the corner sines were not run again after the slice's netlist was merged and the encoder pipelined (commit 4c1bbd6).
+The smallest span is 12.84 points, fast and hot at low supply, where the restoring inverter is fastest against a starved current that depends on the supply. The whole converter was not run at the crossings, so the ramp's end transitions there are not measured.
+
+**The crossings on the merged slice.** `make -k -j3 crossings` ran again on commit f0ef2e7, whose circuits and decks are those of the CI run of 94d66be, with the slice's merged netlist. The duty, memory and front_end figures came out within 0.01 points, 0.01 mV and 0.01 % of the table above, and the decisions are faster, as the merged netlist is (decision at 0000 289 ps against 318 ps at ff, 1.08 V, 125 C, and 473 against 501 ps at ss with bcs passives). Two offset runs of 5 samples missed 3 mV, 3.41 mV at ff, 1.08 V, 125 C and 3.07 mV at fs, 1.08 V, 125 C, so the offset bench ran again with 30 samples there (`signoff sim signoff/crossings/touvane.toml offset --corner ff_hot_low --samples 30`, and fs_hot).
+
+| Crossing | Offset sigma, 5 samples | Offset sigma, 30 samples | Preamplifier gain in reset |
+|---|---|---|---|
+| ff, 1.08 V, 125 C | 3.41 mV | 3.23 mV | 1.62 |
+| fs, 1.08 V, 125 C | 3.07 mV | 2.95 mV | 1.61 |
+| sf, 1.08 V, 125 C | 2.70 mV | | 1.60 |
+| ss, bcs, 1.08 V, 125 C | 2.85 mV | | |
+| ss_hot, a corner of CI | | 2.67 mV | 1.59 |
+| tt, a corner of CI | | 2.29 mV | 2.04 |
+| ff_cold, a corner of CI | | 2.17 mV | 2.49 |
+
+With ff devices at 1.08 V and 125 C the converter misses offset_sigma, 3.23 against 3 mV, and the case stands in signoff/pending. The offsets are at 1.08 V, those of CI from its run of 94d66be. The gains are the noise deck's preamplifier gain with no mismatch, run at 1.08 V and each temperature with the kit's corner and typical passives. At 125 C the preamplifier's gain is about 1.6 at every process, against the 2.2 of the architecture's offset budget, because gm/Id falls with temperature while the load's drop is held to 0.3 V, so the comparator's share of the offset grows by about a third. The ff and fs crossings then read more than ss_hot, and we have not separated the preamplifier's and the comparator's shares there. A larger comparator pair or a preamplifier with more gain at 125 C would both change the slice's drawing and its timing, and neither has been tried.
 
 ## Drawn slice
 
@@ -214,7 +237,7 @@ That is about 260 CPU-minutes. The ramp and the sine take about twice their budg
 | logic | 0.0 | | | | 1 | 6 min with flow |
 | flow | 2.9 | | | | 1 | |
 
-That is about 300 CPU-minutes, against the 190 that 24 minutes on 8 cores hold. The ramps and the sine take a quarter more than their budgets even with the merged slice, because trtol stays at 1. The model and dnl commands take 1.4 to 4 times their budgets and the decision command 1.6 times, most of it the 31-slice offset deck and the timing decks. Their runs at ss_cold took longest, and we have not looked into why. We have not found a lever that brings CI inside 30 minutes without thinning a row's record. A second clean-clone run, on commit dbb5a23 after the trim sweep, the deck runner and the merge script were tidied, took 2,646 s and printed every figure the same.
+That is about 300 CPU-minutes, against the 190 that 24 minutes on 8 cores hold. The ramps and the sine take a quarter more than their budgets even with the merged slice, because trtol stays at 1. The model and dnl commands take 1.4 to 4 times their budgets and the decision command 1.6 times, most of it the 31-slice offset deck and the timing decks. Their runs at ss_cold took longest, and we have not looked into why. At trtol 1 we had not found a lever that brings CI inside 30 minutes without thinning a row's record. A second clean-clone run, on commit dbb5a23 after the trim sweep, the deck runner and the merge script were tidied, took 2,646 s and printed every figure the same.
 
 **Operating points of the 31-slice offset deck.** Each of the deck's five search steps began with an operating point of 31 comparators in reset, and at ss_cold that point needed dynamic gmin stepping, true gmin stepping and source stepping: 60 s for the first point against 8 s for the transient of the step after it (one mismatch draw of the CI run of dbb5a23, rerun alone with `rusage`). At tt the point took 6.5 s and its step 10.6 s. The deck is now run twice. A first run finds the operating point once and writes its node voltages with `wrnodev`, and the search takes them as `.nodeset` cards, so that each step's point converges in a few iterations. At ss_cold the deck then took 175 s against 503 s in that CI run, and a model run at ss_cold 5.5 to 6 minutes against 11 to 12.6. The search ends on the same trip points except where a step decides within its own resolution: on the two draws at ss_cold, 1 and 5 of the 31 slices moved by one step of 0.75 mV, and the model's ENOB there moved from 4.770 and 4.769 to 4.771 and 4.765 bits (model bench, signoff sim at ss_cold). The dnl bench at tt printed the same figures as in the CI run, in 1.5 minutes a draw.
 
@@ -231,3 +254,21 @@ The sine at tt did not run whole at 7. It ended in "timestep too small" at 78.9 
 | sine, tt | 7 | 50 ps | whole | 8,006 | 30 of 128 |
 | sine, tt | 2 | 100 ps | whole | 10,105 | 7 of 128 |
 | sine, tt, first 30 ns | 1 | 100 ps | | 1,468 | |
+
+**The clean-clone run of commit 94d66be.** With the offset deck's written start, the ramps at a trtol of 7 and the sine at 2, `.ci/run` took 1,649 s of wall time on 8 cores, inside the aim of 30 minutes, and both configurations signed off. The user time of all processes was 181 CPU-minutes. The converter's rows took 1,347 s and its three planted faults 267 s, beside the slice's configuration. Each bench's runs took the following minutes, from the time stamps of their run folders.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | Runs | Budget a run (architecture) |
+|---|---|---|---|---|---|---|
+| offset | 4.7 | 3.8 | 4.9 | 5.1 | 30 samples a corner | 0.2 min a sample |
+| decision | | 4.0 | | | ss_hot only, with the tester's search | 4 min |
+| memory | 0.6 | 0.5 | 0.5 | 0.6 | 1 | 1 min |
+| front_end | 1.6 | 1.6 | 2.5 | 1.6 | 1 | none |
+| duty | 0.7 | 0.7 | 0.8 | 0.9 | 1 | 2 min |
+| ramp | 11.6 | 10.9 | 12.3 | 14.8 | 1 | 18 min |
+| agree | 18.5 | | | | 1, with the model's calibration beside it | 22 min |
+| model | 4.2 and 4.2 | 4.3 and 4.3 | 6.6 and 6.4 | 6.9 and 6.6 | 2 draws a corner | 5 min |
+| dnl | 1.8 and 1.8 | 1.8 and 2.0 | 4.2 and 3.7 | 2.3 and 2.2 | 2 draws a corner, at 1.08 V | 2 min |
+| logic | 0.0 | | | | 1 | 6 min with flow |
+| flow | 3.0 | | | | 1 | |
+
+Every bench's figures but those of the ramp and the sine came out as in the CI run of dbb5a23, except where the offset search ended one step apart, which moved the model's ENOB at ss_hot and ss_cold by at most 0.004 bits (values.csv of the two runs). The ramps and the sine moved as listed above. The aim of 20 minutes for the corners step is still missed. The sine and the ramps at ss_cold and ff_cold also take longer than the 12 minutes that it allows a single run, and the model commands at ss_cold and ff_cold take a third more than their budget. The levers tried so far are a relative tolerance of 2e-3, an over-range of 1.5 LSB, the merged slice, trtol 7, 4 and 2, a written start for the offset deck, and the offset deck at reltol 1e-3 with five steps. What is left would thin a record or change the comparator, which costs most of each time point.
