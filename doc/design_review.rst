@@ -198,7 +198,8 @@ or in a long run, and *schedule* means CI time.
        clean-clone run took 2,963 s, because the extracted slice's
        finger-by-finger devices cost more than the levers saved. With the
        fingers merged and the whole-converter runs at a trtol above 1 it
-       took 1,649 s (commit 94d66be).
+       took 1,649 s (commit 94d66be), and 2,136 s for the same work on a
+       slower run (commit c55cac5).
    * - V6
      - The slice benches clocked the comparator with 30 ps edges.
      - risks offset_sigma and the decision rows
@@ -342,8 +343,9 @@ or in a long run, and *schedule* means CI time.
      - The offset deck runs at a relative tolerance of 1e-3, which found the
        same 31 trip points as 1e-4, with five bisection steps, and starts its
        search from one written operating point. CI took 1,649 s on commit
-       94d66be, and the model commands at ss_cold and ff_cold still take a
-       third more than their budget.
+       94d66be and 2,136 s for the same work on commit c55cac5, and the
+       model commands at ss_cold and ff_cold still take a third more than
+       their budget.
      - design notes, Run time.
    * - X5
      - A search window centred on the ideal threshold would clip the end

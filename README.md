@@ -57,7 +57,7 @@ The figures below are from the clean-clone run of `.ci/run` on commit 94d66be, o
 
 The tester's search chose code 0000 at every corner. Its model SNDR differs by less than 0.01 dB between the 16 codes at every corner, because the latches resolve well inside the shortest evaluation phase and the memory does not fall with a longer reset, so the tie goes to the lower code (design notes, Model and its calibration). The transistor sine run converted a 238.28 MHz tone at 30.19 dB SNDR, with a fitted amplitude of 14.04 LSB against 14.26 LSB at -1 dBFS, and the model gave 30.29 dB for the same tone. The slow ramp's first, middle and last transitions lay at -379.6, -4.6 and +376.6 mV at tt and ff_cold, and at -373.4, +1.6 and +370.4 mV at ss_hot, read halfway between samples 6.25 mV apart, so every one lies within a quarter LSB of its place. At every corner the ramp's first code was 0 and its last 31, with no wrap. The whole-converter runs now take a larger time step than before (design notes, Run time). At the tighter setting of the earlier CI runs the same ramp read -385.9 and +382.9 mV at ff_cold, beyond a quarter LSB, and we have not settled which setting is nearer the truth there.
 
-CI aims at 30 minutes and took 27.5, with 181 CPU-minutes of user time. The sine of 18.5 minutes and the four ramps of 11 to 15 minutes are its longest runs, and the model's commands take about 63 CPU-minutes (design notes, Run time). The earlier clean-clone runs on commits 4c1bbd6 and dbb5a23 printed the figures of the tighter setting in 2,577 and 2,646 s.
+CI aims at 30 minutes and took 27.5 in that run, with 181 CPU-minutes of user time. The sine of 18.5 minutes and the four ramps of 11 to 15 minutes are its longest runs, and the model's commands take about 63 CPU-minutes (design notes, Run time). A second clean-clone run, on commit c55cac5, whose circuits, decks and code are those of 94d66be, printed every figure the same but took 2,136 s with 236 CPU-minutes, because every run took about 30 % more CPU time on the same machine. The 30-minute aim therefore holds only in the faster of the two runs. The earlier clean-clone runs on commits 4c1bbd6 and dbb5a23 printed the figures of the tighter setting in 2,577 and 2,646 s.
 
 One case outside CI's corners is open and stands in `signoff/pending`. With ff devices at 1.08 V and 125 C, a crossing that `make crossings` runs, 30 offset samples give a sigma of 3.23 mV against the limit of 3 mV, because the preamplifier's gain falls to about 1.6 at 125 C (design notes, Crossings).
 

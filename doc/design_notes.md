@@ -272,3 +272,5 @@ The sine at tt did not run whole at 7. It ended in "timestep too small" at 78.9 
 | flow | 3.0 | | | | 1 | |
 
 Every bench's figures but those of the ramp and the sine came out as in the CI run of dbb5a23, except where the offset search ended one step apart, which moved the model's ENOB at ss_hot and ss_cold by at most 0.004 bits (values.csv of the two runs). The ramps and the sine moved as listed above. The aim of 20 minutes for the corners step is still missed. The sine and the ramps at ss_cold and ff_cold also take longer than the 12 minutes that it allows a single run, and the model commands at ss_cold and ff_cold take a third more than their budget. The levers tried so far are a relative tolerance of 2e-3, an over-range of 1.5 LSB, the merged slice, trtol 7, 4 and 2, a written start for the offset deck, and the offset deck at reltol 1e-3 with five steps. What is left would thin a record or change the comparator, which costs most of each time point.
+
+**The clean-clone run of commit c55cac5.** A second run, on the final commit of the same work, whose circuits, decks and code are those of 94d66be, took 2,136 s of wall time and 236 CPU-minutes, and every figure in values.csv came out the same. Each run took about 30 % more CPU time than in the run of 94d66be, the ramps 16.2 to 20.2 minutes, the sine 24.2 and the model commands 62 CPU-minutes against 44, and every core was busy until the 28th minute. The same work thus spans 27.5 to 35.6 minutes of wall time on this machine, and CI stays within 30 minutes only where it runs at the faster speed. Holding it there on the slower one needs about a quarter less CPU time.
