@@ -80,12 +80,14 @@ def offsets(folder, vdd=None, temp=None):
     # ss_cold, and each step of the search repeats it. One run finds it once and writes its node
     # voltages, which the search then takes as a start and solves again from there.
     fields = offset_deck_fields()
+    written = Path(folder) / "offsets_start.ic"
+    cards = Path(folder) / "offsets_start.spice"
     start = spice.fill("calibrate_offsets.sp", folder, "offsets_start", vdd, temp,
-                       SLICES=fields["SLICES"], START="", SEARCH="op\nwrnodev offsets_start.ic")
+                       SLICES=fields["SLICES"], START="", SEARCH=f"op\nwrnodev {written.name}")
     spice.run(start)
-    spice.nodeset(Path(folder) / "offsets_start.ic", Path(folder) / "offsets_start.spice")
+    spice.nodeset(written, cards)
     deck = spice.fill("calibrate_offsets.sp", folder, "offsets", vdd, temp,
-                      START=".include offsets_start.spice", **fields)
+                      START=f".include {cards.name}", **fields)
     names = [f"trip.{k}" for k in range(1, LEVELS + 1)] + [f"tap.{k}" for k in range(1, LEVELS + 1)]
     printed = spice.figures(spice.run(deck), names)
     trip = np.array([printed[f"trip.{k}"] for k in range(1, LEVELS + 1)])
