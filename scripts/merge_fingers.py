@@ -7,6 +7,10 @@ from collections import OrderedDict
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
+# the kit's diffusion widths beside a gate, outer and between fingers (z1 and z2 of its models)
+OUTER_DIFFUSION = 0.34e-6
+INNER_DIFFUSION = 0.38e-6
+
 
 def value(text):
     match = re.fullmatch(r"([-+0-9.eE]+?)([fpnum]?)", text)
@@ -85,8 +89,15 @@ def merge(devices):
                 perimeter[source] += value(params["pd"])
 
         if drain == source:
-            drain_area, source_area = area[drain] / 2, area[drain] / 2
-            drain_perimeter, source_perimeter = perimeter[drain] / 2, perimeter[drain] / 2
+            # Magic gives a device whose drain and source are one net the diffusion of the
+            # whole strap that joins them, several times what its fingers draw. Such a device
+            # (a Miller dummy) takes the drawn strips instead, outer and inner, half to each end.
+            finger_width = width / fingers
+            strips = 2 * OUTER_DIFFUSION + (fingers - 1) * INNER_DIFFUSION
+            drawn_area = finger_width * strips
+            drawn_perimeter = 2 * ((fingers + 1) * finger_width + strips)
+            drain_area, source_area = drawn_area / 2, drawn_area / 2
+            drain_perimeter, source_perimeter = drawn_perimeter / 2, drawn_perimeter / 2
         else:
             drain_area, source_area = area[drain], area[source]
             drain_perimeter, source_perimeter = perimeter[drain], perimeter[source]

@@ -57,3 +57,15 @@ def test_a_garbled_value_fails(tmp_path):
                       "X0 OUT A VSS VSS sg13_lv_nmos ad=0.5q pd=3u as=0.9p ps=5u w=2u l=0.13u\n.ends cell\n")
     with pytest.raises(ValueError, match="unreadable"):
         merge_fingers.main(source, tmp_path / "merged.spice")
+
+
+def test_a_device_with_drain_and_source_on_one_net_takes_its_drawn_diffusion(tmp_path):
+    lines = merged_lines(tmp_path, CASES / "merge_shorted_dummy.spice")
+    dummy = [line for line in lines if "sg13_lv_nmos" in line]
+    assert len(dummy) == 1
+    found = parameters(dummy[0])
+    assert found["ng"] == "3"
+    # three 10 um fingers: two outer strips of 0.34 um and two inner ones of 0.38 um
+    assert float(found["ad"]) + float(found["as"]) == pytest.approx(14.4e-12)
+    assert float(found["pd"]) + float(found["ps"]) == pytest.approx(82.88e-6)
+    assert float(found["ad"]) == pytest.approx(float(found["as"]))
