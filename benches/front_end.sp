@@ -1,4 +1,4 @@
-* front end, share of the previous sample
+* front end, share of the previous sample and threshold error at the strobe
 .include $ROOT/cells/clock_gen.spice
 .include $ROOT/cells/slice_bank.spice
 .options chgtol=1e-13 rshunt=1e12
@@ -45,7 +45,7 @@ CwireCLKD CLKD 0 20f
 .tran 10p 12.4n 0 20p
 
 .control
-save HP HN CLKC TRK
+save HP HN CLKC TRK R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21 R22 R23 R24 R25 R26 R27 R28 R29 R30 R31
 run
 
 * held value just before the strobes after the holds near 7.7 ns and 9.7 ns
@@ -66,6 +66,24 @@ meas tran track_on when v(TRK)=$&half rise=1 td=8.2n
 meas tran track_off when v(TRK)=$&half fall=1 td=8.2n
 let track_ps = (track_off - track_on)*1e12
 
-print share_a share_b share_pct track_ps
+* differential thresholds t(k) - t(32 - k) just before the same strobes, against DC
+* The first point is the operating point the transient starts from, and the taps there are
+* the divider's, since the preamplifier gates draw no DC current.
+let worst = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let mirror = 32 - $k
+  set mirror = "$&mirror"
+  let threshold = v(R$k) - v(R$mirror)
+  meas tran threshold_a find threshold at=before_a
+  meas tran threshold_b find threshold at=before_b
+  let gap = max(abs(threshold_a - threshold[0]), abs(threshold_b - threshold[0]))
+  if gap > worst
+    let worst = gap
+  end
+end
+let threshold_error_mv = 1000*worst
+let end_threshold_mv = 1000*(v(R31)[0] - v(R1)[0])
+
+print share_a share_b share_pct track_ps threshold_error_mv end_threshold_mv
 .endc
 .end
