@@ -29,18 +29,21 @@ XRP VDD PP VSS rppd w=2u l=20u b=0
 XRN VDD PN VSS rppd w=2u l=20u b=0
 
 * local clock
-* CLKB turns the pulse's holding PMOS off, so it is sized for a fast edge rather than a light pin.
+* The edges that start the reset pulse are strong and the ones that open the latch switches
+* after the strobe are kept weak. While the switches stay closed the input pair still drives
+* the latch as it starts to regenerate, and that keeps the latch's own offset small.
 XI1N CLKB CLKC VSS VSS sg13_lv_nmos w=1u l=0.13u
-XI1P CLKB CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u
-XI2N CLKD CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XI1P CLKB CLKC VDD VDD sg13_lv_pmos w=3u l=0.13u
+XI2N CLKD CLKB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XI2P CLKD CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * reset pulse timing
-* The weak pull-up of XI3P sets how long the strong reset stays on, about 0.3 ns at tt
-* and 0.46 ns at ss_hot with the converter's CLKC edges.
+* The pulse must end well before the strobe at code 1111, whose reset is only about 0.59 ns
+* at ss_hot. The four stages from CLKC to E2 are sized so that it lasts about 0.31 ns there,
+* which leaves the input stage 0.28 ns to build its gain.
 XI3N E1 CLKD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XI3P E1 CLKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XI4N E2 E1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XI3P E1 CLKD VDD VDD sg13_lv_pmos w=2u l=0.13u
+XI4N E2 E1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 XI4P E2 E1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * reset pulse, low from CLKC falling until E2 falls
@@ -48,7 +51,7 @@ XI4P E2 E1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 * and not two gates later. The weak XPP1 only holds PW high in evaluation.
 XPN2 PW E2 CLKC VSS sg13_lv_nmos w=2u l=0.13u
 XPP1 PW CLKB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XPP2 PW E2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPP2 PW E2 VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * strong reset beside the loads
 * It pulls both latch nodes to VDD and shorts them for the pulse only, so the
