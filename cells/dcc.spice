@@ -29,23 +29,28 @@ XMPID dly CLK spd VDD sg13_lv_pmos w=6u l=0.13u ng=2
 * switch well above the starved current at ss
 XMNID dly CLK snd VSS sg13_lv_nmos w=3u l=0.13u
 * switch well above the starved current at ss
-XMNSD snd vbl VSS VSS sg13_lv_nmos w=28u l=1u ng=4
-* 5.6 x VBD unit, 280 uA
-* The nmos edge carries the trim, and its current sits a little above the pmos one
-* so that the two edges of the direct path take about the same time.
+XMNSD snd vbl VSS VSS sg13_lv_nmos w=26u l=1u ng=4
+* 5.2 x VBD unit, 260 uA
+* The nmos edge carries the trim. Its current sets the unit step, about 21 ps at tt.
 Cwire_dly dly VSS 2f
 * wire estimate
 
 * delayed path, finishing stacks
-* Each stack conducts only after the restoring inverter has switched, and only while CLK holds.
-* It completes the swing, which the starved current alone leaves short at code 1111.
-XMPFD dly CLK fpd VDD sg13_lv_pmos w=1.5u l=0.13u
-XMPGD fpd delayed VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+* Each stack conducts only while CLK holds and completes the swing, which the starved current
+* alone leaves short at code 1111.
+* The pmos stack waits for the strobe, so the strobe stays on the direct path. Gated by the
+* delayed clock it started late at the slow corners, dly began the next edge up to 0.13 V
+* below VDD at code 1111, and the top steps shrank.
+XMPFD dly CLK fpd VDD sg13_lv_pmos w=2u l=0.13u
+* reset within the phase at ss
+XMPGD fpd direct VDD VDD sg13_lv_pmos w=2u l=0.13u
+* released by the strobe
 XMNFD dly CLK fnd VSS sg13_lv_nmos w=0.75u l=0.13u
+* after the restoring stage only
 XMNGD fnd delayed VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 
 * delayed path, trim loads
-* A half cell of 1.8 um square is about 5 fF, so a unit is about 10 fF and 20 ps at 280 uA.
+* A half cell of 1.8 um square is about 5 fF, so a unit is about 10 fF and 21 ps at 260 uA.
 * Every load is built from half cells, which keeps the lag at exactly half a unit.
 XCLD dly lagd cap_cmim w=1.8u l=1.8u
 * fixed lag, half a unit
@@ -65,28 +70,45 @@ XC3D dly b3d cap_cmim w=1.8u l=1.8u m=16
 * eight units, one above the three others together
 XS3D b3d TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=16
 
-* delayed path, restoring inverter
-XMPRD delayed dly VDD VDD sg13_lv_pmos w=4u l=0.13u
-XMNRD delayed dly VSS VSS sg13_lv_nmos w=2u l=0.13u
-* small, its gate loads the starved node
+* delayed path, restoring stage
+* A plain inverter trips where its pmos turns on. At 1.08 V and ss both of its devices are
+* barely on near VDD/2, so it switched with dly near 0.3 V at ss_cold against 0.42 V at ff_hot,
+* and most of the spread over corners came from there.
+* Here the nmos fights a copy of the bias current, so the trip sits near the starving gate
+* voltage. It is higher where the devices are slow, which offsets the wcs capacitors and the
+* lower current there, and the pull-up no longer waits for the pmos.
+XMNRD delayed dly VSS VSS sg13_lv_nmos w=4u l=0.13u
+* trip against the pull-up current
+XMPQD delayed VPS VDD VDD sg13_lv_pmos w=10u l=0.3u ng=2
+* about 100 uA, short for little drain load
+XMPRD delayed dly VDD VDD sg13_lv_pmos w=2u l=0.13u
+* finishes the rise, small to keep the trip
 Cwire_delayed delayed VSS 1f
 * wire estimate
 
-* direct path, same devices
+* direct path, starved inverter
 XMPSA spa VPS VDD VDD sg13_lv_pmos w=48u l=1u ng=8
+* strobe edge, as the delayed path
 XMPIA dir CLK spa VDD sg13_lv_pmos w=6u l=0.13u ng=2
+* as the delayed path
 XMNIA dir CLK sna VSS sg13_lv_nmos w=3u l=0.13u
-XMNSA sna vbl VSS VSS sg13_lv_nmos w=28u l=1u ng=4
+* as the delayed path
+XMNSA sna vbl VSS VSS sg13_lv_nmos w=38u l=1u ng=4
+* 7.6 x VBD unit, 380 uA
+* The direct path keeps a plain restoring inverter, which rises later than the delayed path's
+* stage at ss. This edge only has to lead the delayed one at code 0000, so its current is raised.
 Cwire_dir dir VSS 2f
 * wire estimate
 
 * direct path, finishing stacks
 XMPFA dir CLK fpa VDD sg13_lv_pmos w=1.5u l=0.13u
+* finishes the dir reset
 XMPGA fpa direct VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XMNFA dir CLK fna VSS sg13_lv_nmos w=0.75u l=0.13u
 XMNGA fna direct VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 
 * direct path, same loads held off
+* same code 0000 load as dly
 XCLA dir laga cap_cmim w=1.8u l=1.8u
 XSLA laga VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XC0A dir b0a cap_cmim w=1.8u l=1.8u m=2
@@ -100,7 +122,9 @@ XS3A b3a VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=16
 
 * direct path, restoring inverter
 XMPRA direct dir VDD VDD sg13_lv_pmos w=4u l=0.13u
+* rise ahead of the delayed clock
 XMNRA direct dir VSS VSS sg13_lv_nmos w=2u l=0.13u
+* strobe edge
 Cwire_direct direct VSS 1f
 * wire estimate
 
@@ -111,8 +135,6 @@ XMPCA CLKO direct VDD VDD sg13_lv_pmos w=4u l=0.13u
 XMPCD CLKO delayed VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * small: it only holds CLKO high once the direct pmos has raised it
 * A strong delayed pmos would help the strobe edge at the low codes only and move the strobe with the code.
-XMPXD VDD delayed VDD VDD sg13_lv_pmos w=3.5u l=0.13u
-* dummy gate, evens the load of the two restoring inverters
 XMNCA CLKO direct stack VSS sg13_lv_nmos w=4u l=0.13u
 XMNCD stack delayed VSS VSS sg13_lv_nmos w=4u l=0.13u
 Cwire_clko CLKO VSS 2f
