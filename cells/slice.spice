@@ -33,8 +33,8 @@ XRN VDD PN VSS rppd w=2u l=20u b=0
 * after the strobe are kept weak. While the switches stay closed the input pair still drives
 * the latch as it starts to regenerate, and that keeps the latch's own offset small.
 XI1N CLKB CLKC VSS VSS sg13_lv_nmos w=1u l=0.13u
-XI1P CLKB CLKC VDD VDD sg13_lv_pmos w=3u l=0.13u
-XI2N CLKD CLKB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XI1P CLKB CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u
+XI2N CLKD CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI2P CLKD CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * reset pulse timing
