@@ -5,7 +5,6 @@
 .options chgtol=1e-13 rshunt=1e12
 .param pos=31 code=0
 .csparam position={pos}
-.csparam half={vdd/2}
 .csparam common={vcm}
 
 VDD vdd 0 {vdd}
@@ -22,6 +21,8 @@ XLAD VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 
 
 * sample clock, high at the operating point so that the T/H tracks the input there
 * The hold edge falls at 0.1 ns and the strobe comes 1.47 to 1.65 ns into the run over the corners.
+* The latch is read 0.45 ns after the latest strobe, as the sign of XP - XM, which regeneration
+* only grows from the strobe on.
 VCLK clks 0 pulse({vdd} 0 0.1n 30p 30p 0.97n 2n)
 RCLK clks CLK 50
 
@@ -61,7 +62,7 @@ CQL QL 0 300f
 CQBL QBL 0 60f
 
 .control
-save Q T31 T1
+save T31 T1 xsl.xp xsl.xm
 op
 let taps = v(T31) - v(T1)
 set text = "$&taps"
@@ -69,12 +70,12 @@ setplot const
 destroy all
 let threshold = $text
 
-* code 0000, bisection over 24 mV in 8 steps
-* Each step reads Q 0.85 ns or more after the first strobe. A second strobe on the same input
-* would only repeat that decision, because a memory of the same sign can only reinforce it.
+* code 0000, bisection over 24 mV in 7 steps
+* Each step reads the first decision. A second strobe on the same input would only repeat it,
+* because a memory of the same sign can only reinforce it.
 let low = threshold - 0.012
 let high = threshold + 0.012
-let steps = 8
+let steps = 7
 let step = 0
 while step < steps
   let middle = (low + high)/2
@@ -82,13 +83,13 @@ while step < steps
   let minus = common - middle/2
   alter VIP dc = plus
   alter VIN dc = minus
-  tran 20p 2.5n
-  let last = v(Q)[length(v(Q)) - 1]
+  tran 20p 2.1n 0 50p
+  let last = v(xsl.xp)[length(v(xsl.xp)) - 1] - v(xsl.xm)[length(v(xsl.xm)) - 1]
   set text = "$&last"
   setplot const
   destroy all
   let decision = $text
-  if decision > half
+  if decision > 0
     let high = middle
   else
     let low = middle
@@ -112,13 +113,13 @@ while step < steps
   let minus = common - middle/2
   alter VIP dc = plus
   alter VIN dc = minus
-  tran 20p 2.5n
-  let last = v(Q)[length(v(Q)) - 1]
+  tran 20p 2.1n 0 50p
+  let last = v(xsl.xp)[length(v(xsl.xp)) - 1] - v(xsl.xm)[length(v(xsl.xm)) - 1]
   set text = "$&last"
   setplot const
   destroy all
   let decision = $text
-  if decision > half
+  if decision > 0
     let high = middle
   else
     let low = middle
@@ -130,7 +131,7 @@ while step < steps
       let widened = 1
       let low = threshold - 0.012
       let high = threshold + 0.012
-      let steps = 8
+      let steps = 7
       let step = 0
     end
   end
