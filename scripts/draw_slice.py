@@ -26,6 +26,45 @@ METAL = {1: layout.layer(8, 0), 2: layout.layer(10, 0), 3: layout.layer(30, 0), 
 PIN = {1: layout.layer(8, 2), 2: layout.layer(10, 2), 3: layout.layer(30, 2), 4: layout.layer(50, 2)}
 VIA = {1: layout.layer(19, 0), 2: layout.layer(29, 0), 3: layout.layer(49, 0)}
 
+# Device sizes, w and l in um, as in the schematic. A device drawn in parts
+# takes its share of w and of the fingers in each. The dummies are the
+# drawing's own.
+SIZE = {
+    "XM1": ("nmos", 40, 0.5, 4), "XM2": ("nmos", 40, 0.5, 4), "XM3": ("nmos", 40, 0.5, 4), "XM4": ("nmos", 40, 0.5, 4),
+    "XT1": ("nmos", 10, 1, 2), "XT2": ("nmos", 10, 1, 2),
+    "XNM1": ("nmos", 30, 0.5, 3), "XNM3": ("nmos", 30, 0.5, 3),
+    "XRP": ("rppd", 2, 20, 1), "XRN": ("rppd", 2, 20, 1),
+    "XI1N": ("nmos", 1, 0.13, 1), "XI1P": ("pmos", 3, 0.13, 1),
+    "XI2N": ("nmos", 1.5, 0.13, 1), "XI2P": ("pmos", 1, 0.13, 1),
+    "XI3N": ("nmos", 0.5, 0.13, 1), "XI3P": ("pmos", 2, 0.13, 1),
+    "XI4N": ("nmos", 1, 0.13, 1), "XI4P": ("pmos", 1, 0.13, 1),
+    "XPN2": ("nmos", 2, 0.13, 1), "XPP1": ("pmos", 0.5, 0.13, 1), "XPP2": ("pmos", 2, 0.13, 1),
+    "XA1": ("pmos", 2, 0.13, 1), "XA2": ("pmos", 2, 0.13, 1), "XEQ": ("pmos", 2, 0.13, 1),
+    "XMC1": ("nmos", 14, 0.4, 2), "XMC2": ("nmos", 14, 0.4, 2),
+    "XRT": ("rppd", 1, 22, 1), "XM0": ("nmos", 2, 0.13, 1), "XM00": ("nmos", 2, 0.13, 1),
+    "XRL1": ("rppd", 2, 86, 1), "XRL2": ("rppd", 2, 86, 1),
+    "XW1": ("pmos", 3, 0.13, 1), "XW2": ("pmos", 3, 0.13, 1),
+    "XN1": ("nmos", 3, 0.3, 1), "XN2": ("nmos", 3, 0.3, 1), "XN0": ("nmos", 3, 0.13, 1),
+    "XP1": ("pmos", 1.5, 0.3, 1), "XP2": ("pmos", 1.5, 0.3, 1),
+    "XS1N": ("nmos", 1, 0.13, 1), "XS1P": ("pmos", 2, 0.13, 1),
+    "XS2N": ("nmos", 1, 0.13, 1), "XS2P": ("pmos", 2, 0.13, 1),
+    "XG1N1": ("nmos", 2, 0.13, 1), "XG1N2": ("nmos", 1.5, 0.13, 1),
+    "XG1P1": ("pmos", 0.5, 0.13, 1), "XG1P2": ("pmos", 1, 0.13, 1),
+    "XG2N1": ("nmos", 2, 0.13, 1), "XG2N2": ("nmos", 1.5, 0.13, 1),
+    "XG2P1": ("pmos", 0.5, 0.13, 1), "XG2P2": ("pmos", 1, 0.13, 1),
+    "XQN1": ("nmos", 2, 0.13, 1), "XQN2": ("nmos", 2, 0.13, 1), "XQP1": ("pmos", 2, 0.13, 1),
+    "XQP2": ("pmos", 1, 0.13, 1),
+    "XRN1": ("nmos", 2, 0.13, 1), "XRN2": ("nmos", 2, 0.13, 1), "XRP1": ("pmos", 2, 0.13, 1),
+    "XRP2": ("pmos", 1, 0.13, 1),
+    # dummies, each one finger of its neighbour
+    "quad dummy": ("nmos", 10, 0.5, 1), "pair dummy": ("nmos", 7, 0.4, 1),
+    "latch dummy n": ("nmos", 1.5, 0.3, 1), "latch dummy p": ("pmos", 0.75, 0.3, 1),
+}
+
+# Room left above and below the logic rows for the small devices, whose
+# widths may still double
+LOGIC_ROOM = 1000
+
 # Metal2 and Metal3 wires as wide as the via pads, so that two vias close
 # together on one wire leave no notch
 WIRE = {1: 200, 2: 290, 3: 290, 4: 290}
@@ -150,16 +189,21 @@ class Device:
         return x, y
 
 
-def nmos(name, w, l, ng=1):
-    return Device("nmos", name, w, l, ng)
+def um(value):
+    return "%gu" % round(value, 4)
 
 
-def pmos(name, w, l, ng=1):
-    return Device("pmos", name, w, l, ng)
+def sized(name, parts=1):
+    # one part of a device from the size table, a share of its fingers or of
+    # its one finger
+    kind, w, l, fingers = SIZE[name]
+    assert fingers % parts == 0 or fingers == 1, name
+    return Device(kind, name, um(w / parts), um(l), max(fingers // parts, 1))
 
 
-def resistor(name, w, l):
-    return Device("rppd", name, w, l)
+def width_of(name):
+    # drawn width of a one-finger device, in nm
+    return round(SIZE[name][1] * 1000)
 
 
 def tap(kind, height, width="1u"):
@@ -168,22 +212,32 @@ def tap(kind, height, width="1u"):
 
 # Floorplan, in nm, from the bottom up; every wire is placed by hand
 
-XC = 12900                 # mirror axis of the slice
+XC = 15900                 # mirror axis of the slice
 
 
 def mirror(x):
     return 2 * XC - x
 
 
-# Latch loads at the two sides, IP and IM heads at the top
-LOAD_BOTTOM = 1200
-load_one = resistor("XRL1", "2u", "86u").place(400, LOAD_BOTTOM)
-load_two = resistor("XRL2", "2u", "86u").place(mirror(2400), LOAD_BOTTOM)
+PAIR = 49900               # bottom of the comparator pair
+PAIR_DRAINS = (PAIR + 5000, PAIR + 6000)   # IP and IM tracks over it
+RAIL_LOW = 57600           # VSS tap under the latch
 
-# Supplies run in Metal3 over the loads, VDD outside and VSS inside
-VDD_X = (800, mirror(800))
-VSS_X = (1800, mirror(1800))
-HEIGHT = load_one.head(True)[1] + 700
+
+# Latch loads side by side at the left edge, IP and IM heads at the top
+LOAD_BOTTOM = 1200
+IP_X, IM_X = XC - 9100, mirror(XC - 9100)
+LOAD_X = (400, 3400)
+load_one = sized("XRL1").place(LOAD_X[0], LOAD_BOTTOM)
+load_two = sized("XRL2").place(LOAD_X[1], LOAD_BOTTOM)
+
+# Supplies run in Metal3, VDD over the gap between the two loads, and VSS
+# as far beside each load column
+VDD_X = ((load_one.x + load_one.width + load_two.x) // 2, IM_X + 1800)
+VSS_X = (IP_X - 800, IM_X + 800)
+LOAD_TOP = load_one.head(True)[1]
+IP_TRACK = LOAD_TOP + 1500
+HEIGHT = IP_TRACK + 700
 for x in VDD_X + VSS_X:
     wire(3, (x, 700), (x, HEIGHT - 500), width=600)
 label(3, "VDD", VDD_X[0], 40000)
@@ -191,16 +245,33 @@ label(3, "VSS", VSS_X[0], 40000)
 
 
 def to_supply(net, y, x_from, right=False):
-    # Metal1 from a rail or tap out to the supply line on one side
+    # Metal1 from a rail or tap out to the supply line on one side. A wide
+    # tap's Metal1 stops short of its diffusion, so start well inside it.
     x = (VDD_X if net == "VDD" else VSS_X)[1 if right else 0]
     wire(1, (x_from, y), (x, y), width=300)
     stack(x, y, 1, 3)
 
 
-for load, supply_x in ((load_one, VDD_X[0]), (load_two, VDD_X[1])):
-    x, y = load.head(False)
-    wire(1, (x, y), (supply_x, y), width=300)
-    stack(supply_x, y, 1, 3)
+# both loads' feet on one Metal1 bar to VDD
+y = load_one.head(False)[1]
+wire(1, (load_one.head(False)[0], y), (load_two.head(False)[0], y), width=300)
+stack(VDD_X[0], y, 1, 3)
+
+# Heads to the load columns on two Metal2 tracks of one length. IM crosses
+# the cell, and IP runs on past its column as far, so that both outputs
+# carry the same wire.
+x, y = load_two.head(True)
+via(1, x, y)
+wire(2, (x, y), (IM_X, y))
+stack(IM_X, y, 2, 3)
+x, y = load_one.head(True)
+wire(1, (x, y), (x, IP_TRACK), width=300)
+via(1, x, IP_TRACK)
+wire(2, (x, IP_TRACK), (x + IM_X - load_two.head(True)[0], IP_TRACK))
+via(2, IP_X, IP_TRACK)
+# the IM column runs on below its track by what IP's extra rise costs
+wire(3, (IP_X, IP_TRACK), (IP_X, PAIR_DRAINS[0]))
+wire(3, (IM_X, LOAD_TOP), (IM_X, LOAD_TOP - IP_TRACK + PAIR_DRAINS[0]))
 
 
 # Preamp input quad: every device in two halves on the diagonals, so all four
@@ -217,12 +288,12 @@ def column(k):
 
 
 def half(name):
-    return nmos(name, "20u", "0.5u", ng=2)
+    return sized(name[:-1], 2)
 
 
 def dummy(k, y):
     # one finger, as far from its neighbour as the halves are from each other
-    device = nmos("dummy", "10u", "0.5u")
+    device = sized("quad dummy")
     neighbour = column(1 if k == 0 else 4)
     gap = QUAD_PITCH - 2060
     x = neighbour - 1030 - gap - device.width if k == 0 else neighbour + 1030 + gap
@@ -284,9 +355,10 @@ track(HIGH_TRACKS["PP"], PP_X, [upper[0].s(1), upper[2].s(1)])
 track(HIGH_TRACKS["PN"], PN_X, [upper[1].s(1), upper[3].s(1)])
 
 # upper row gates above it, one Metal2 track each; the inputs leave the quad
-# on theirs towards the Miller dummies
+# on theirs towards the Miller dummies. The tracks are in mirror order, the
+# two inputs in the middle.
 TOP_LANE = UPPER + 10000 + 420
-TOP_TRACKS = {"INP": TOP_LANE, "REFP": TOP_LANE + 600, "INN": TOP_LANE + 1200, "REFN": TOP_LANE + 1800}
+TOP_TRACKS = {"REFP": TOP_LANE, "INP": TOP_LANE + 600, "INN": TOP_LANE + 1200, "REFN": TOP_LANE + 1800}
 NEUTRAL_X = (XC - 6370, mirror(XC - 6370))
 for device, net, net_x, far_x in ((upper[3], "INP", INP_X, NEUTRAL_X[1]), (upper[2], "REFP", REFP_X, REFP_X),
                                   (upper[0], "INN", INN_X, NEUTRAL_X[0]), (upper[1], "REFN", REFN_X, REFN_X)):
@@ -308,35 +380,35 @@ for (left, right), gate_side, bar in ((dummies[0], "bottom", LOWER + 10300), (du
 for device, right in ((quad_taps[0], False), (quad_taps[1], True)):
     to_supply("VSS", (LOWER + 10000 + UPPER) // 2, device.centre, right)
 
-# columns through the quad, labelled in its middle
+# columns through the quad, all up to the highest track, labelled in its middle
 LABEL_Y = (LOWER + UPPER) // 2 + 5000
-for net, x, y1, y2 in (("REFN", REFN_X, BOTTOM_LANE, TOP_TRACKS["REFN"]),
-                       ("REFP", REFP_X, BOTTOM_LANE, TOP_TRACKS["REFP"]),
-                       ("INN", INN_X, BOTTOM_LANE, TOP_TRACKS["INN"]),
-                       ("INP", INP_X, BOTTOM_LANE, TOP_TRACKS["INP"])):
-    wire(3, (x, y1), (x, y2))
+for net, x in (("REFN", REFN_X), ("REFP", REFP_X), ("INN", INN_X), ("INP", INP_X)):
+    wire(3, (x, BOTTOM_LANE), (x, max(TOP_TRACKS.values())))
     label(3, net, x, LABEL_Y)
 wire(3, (S2_X, LOW_TRACKS["S2"]), (S2_X, HIGH_TRACKS["S2"]))
 wire(3, (S1_X, LOW_TRACKS["S1"]), (S1_X, HIGH_TRACKS["S1"]))
 wire(3, (PP_X, LOW_TRACKS["PP"]), (PP_X, HIGH_TRACKS["PP"]))
-wire(3, (PN_X, LOW_TRACKS["PN"]), (PN_X, HIGH_TRACKS["PN"]))
+# PN's column starts at PP's lowest track, so that the two are as long
+wire(3, (PN_X, LOW_TRACKS["PP"]), (PN_X, HIGH_TRACKS["PN"]))
 
 
 # Preamp tails, Miller dummies and loads, the comparator's tail resistor
 TAILS = 26400
 JOG = 25600                # Metal2 from the quad's source columns to the tails
 tail_taps = [tap("ptap1", 18600).place(x, TAILS - 600) for x in (XC - 9400, mirror(XC - 8400))]
-tail_one = nmos("XT1", "10u", "1u", ng=2)
+tail_one = sized("XT1")
 tail_one.place(NEUTRAL_X[0] - tail_one.width // 2, TAILS)
-tail_two = nmos("XT2", "10u", "1u", ng=2)
+tail_two = sized("XT2")
 tail_two.place(NEUTRAL_X[1] - tail_two.width // 2, TAILS)
-neutral_three = nmos("XNM3", "30u", "0.5u", ng=3)
+neutral_three = sized("XNM3")
 neutral_three.place(NEUTRAL_X[0] - neutral_three.width // 2, TAILS + 6600)
-neutral_one = nmos("XNM1", "30u", "0.5u", ng=3)
+neutral_one = sized("XNM1")
 neutral_one.place(NEUTRAL_X[1] - neutral_one.width // 2, TAILS + 6600)
-load_pn = resistor("XRN", "2u", "20u").place(XC - 3500, TAILS)
-load_pp = resistor("XRP", "2u", "20u").place(XC + 1500, TAILS)
-tail_resistor = resistor("XRT", "1u", "22u").place(XC - 500, TAILS)
+load_pn = sized("XRN").place(XC - 3500, TAILS)
+load_pp = sized("XRP").place(XC + 1500, TAILS)
+# The tail resistor sits 0.7 um low, so that its upper head's via stack
+# clears PP's gate line under the pair.
+tail_resistor = sized("XRT").place(XC - 500, TAILS - 700)
 
 for device, tap_device, source_x, input_y, output_x, right in (
         (tail_one, tail_taps[0], S1_X, TOP_TRACKS["INN"], PN_X, False),
@@ -357,7 +429,7 @@ for device, tap_device, source_x, input_y, output_x, right in (
     x, y = neutral.gate("bottom")
     stack(x, y, 1, 3)
     via(2, x, input_y)
-    wire(3, (x, input_y), (x, y))
+    wire(3, (x, TOP_LANE), (x, y))
     bar = neutral.top + 300
     for i in range(4):
         neutral.strap(i, bar)
@@ -385,55 +457,77 @@ for load, net_x, right in ((load_pn, PN_X, False), (load_pp, PP_X, True)):
     to_supply("VDD", y, x, right)
 
 
-# Comparator pair over the tail resistor
-PAIR = 49900
-IP_X, IM_X = XC - 9100, mirror(XC - 9100)
-pair_p = nmos("XMC2", "14u", "0.4u", ng=2)
-pair_p.place(XC - 640 - pair_p.width, PAIR)
-pair_m = nmos("XMC1", "14u", "0.4u", ng=2)
-pair_m.place(XC + 640, PAIR)
-for device, net, net_x, drain_x in ((pair_p, "PN", PN_X, IP_X), (pair_m, "PP", PP_X, IM_X)):
+# Comparator pair over the tail resistor, ABBA on its four fingers with a
+# dummy finger at each end. The outer halves (XMC2, IP) have their drains
+# outwards and the inner ones (XMC1, IM) towards the axis.
+PAIR_PITCH = 1600
+PAIR_ORDER = ("pair dummy", "XMC2", "XMC1", "XMC1", "XMC2", "pair dummy")
+PAIR_DRAIN = (None, 0, 1, 0, 1, None)      # drain strip of each finger
+pair = []
+for k, name in enumerate(PAIR_ORDER):
+    device = sized(name, 1 if "dummy" in name else 2)
+    device.place(XC + (2 * k - 5) * PAIR_PITCH // 2 - device.width // 2, PAIR)
+    pair.append(device)
+
+# gates below: XMC2's on a Metal2 line to PN, XMC1's one step lower to PP
+PN_GATE_Y, PP_GATE_Y = PAIR - 420, PAIR - 1200
+for k in (1, 4):
+    via(1, *pair[k].gate("bottom"))
+for k in (2, 3):
+    x, y = pair[k].gate("bottom")
+    wire(1, (x, y), (x, PP_GATE_Y), width=290)
+    via(1, x, PP_GATE_Y)
+wire(2, (pair[1].centre, PN_GATE_Y), (pair[4].centre, PN_GATE_Y))
+wire(2, (PN_X, PP_GATE_Y), (PP_X, PP_GATE_Y))
+via(2, PN_X, PN_GATE_Y)
+via(2, PP_X, PP_GATE_Y)
+# both output columns rise to the upper line
+wire(3, (PN_X, HIGH_TRACKS["PN"]), (PN_X, PN_GATE_Y))
+wire(3, (PP_X, HIGH_TRACKS["PP"]), (PP_X, PN_GATE_Y))
+
+# sources on one Metal2 line, drains on one track each, mirrored in extent
+SOURCE_Y = PAIR + 2000
+sources_x = [pair[k].s(1 - PAIR_DRAIN[k]) for k in range(1, 5)]
+for x in sources_x:
+    via(1, x, SOURCE_Y)
+wire(2, (sources_x[0], SOURCE_Y), (sources_x[-1], SOURCE_Y))
+ip_drains = [pair[k].s(PAIR_DRAIN[k]) for k in (1, 4)]
+im_drains = [pair[k].s(PAIR_DRAIN[k]) for k in (2, 3)]
+for x in ip_drains:
+    via(1, x, PAIR_DRAINS[0])
+for x in im_drains:
+    via(1, x, PAIR_DRAINS[1])
+wire(2, (IP_X, PAIR_DRAINS[0]), (ip_drains[1], PAIR_DRAINS[0]))
+wire(2, (mirror(ip_drains[1]), PAIR_DRAINS[1]), (IM_X, PAIR_DRAINS[1]))
+via(2, IP_X, PAIR_DRAINS[0])
+via(2, IM_X, PAIR_DRAINS[1])
+
+# dummies: gate, source and drain to the VSS tap above the pair
+for device in (pair[0], pair[-1]):
     x, y = device.gate("bottom")
-    via(1, x, y)
-    wire(2, (x, y), (net_x, y))
-    via(2, net_x, y)
-    wire(3, (net_x, HIGH_TRACKS[net]), (net_x, y))
-    for i in (0, 2):
-        via(1, device.s(i), PAIR + 2000)
-    via(1, device.s(1), PAIR + 5000)
-    wire(2, (device.s(1), PAIR + 5000), (drain_x, PAIR + 5000))
-    via(2, drain_x, PAIR + 5000)
-wire(2, (pair_p.s(0), PAIR + 2000), (pair_m.s(2), PAIR + 2000))
+    for i in (0, 1):
+        device.strap(i, y)
+        device.strap(i, RAIL_LOW + 300)
+    wire(1, (device.s(0), y), (device.s(1), y), width=330)
 
-# tail: resistor foot up the axis to the sources
-x, y = tail_resistor.head(False)
-stack(XC, y, 1, 3)
-wire(3, (XC, y), (XC, PAIR + 2000))
-via(2, XC, PAIR + 2000)
-
-# switch end of the tail resistor, up beside both halves of the pair and
-# then on the axis; it falls at the strobe, so it runs past PP and PN alike
-TS_JOG = PAIR + 7400
-TS_X = XC + 2250
+# tail: resistor's upper head up the axis to the sources
 x, y = tail_resistor.head(True)
-wire(1, (mirror(TS_X), y), (TS_X, y), width=300)
-for ts_x in (mirror(TS_X), TS_X):
-    stack(ts_x, y, 1, 3)
-    wire(3, (ts_x, y), (ts_x, TS_JOG))
-    via(2, ts_x, TS_JOG)
-wire(2, (mirror(TS_X), TS_JOG), (TS_X, TS_JOG))
-via(2, XC, TS_JOG)
+stack(XC, y, 1, 3)
+wire(3, (XC, y), (XC, SOURCE_Y))
+via(2, XC, SOURCE_Y)
 
-# latch loads: heads at the top, down the sides to the pair
-for load, net_x in ((load_one, IP_X), (load_two, IM_X)):
-    x, y = load.head(True)
-    wire(1, (x, y), (net_x, y), width=300)
-    stack(net_x, y, 1, 3)
-    wire(3, (net_x, y), (net_x, PAIR + 5000))
+# Switch end of the tail resistor, from its lower head up the axis in
+# Metal4 over the pair and in Metal3 through the latch. It falls at the
+# strobe, so it passes PP and PN, IP and IM, XP and XM alike.
+TS_JOG = RAIL_LOW - 300
+x, y = tail_resistor.head(False)
+wire(1, (x, y), (x, y + 1600), width=300)
+stack(XC, y + 1600, 1, 4)
+wire(4, (XC, y + 1600), (XC, TS_JOG))
+via(3, XC, TS_JOG)
 
 
 # Latch
-RAIL_LOW = 57600           # VSS tap under the latch
 CLOSER = 59000             # XN0
 LT_Y = 62500
 LATCH_N = 64500            # top of the latch NMOS
@@ -444,14 +538,15 @@ PAD_Y = LATCH_N + 800
 PW_Y = 69520
 CLKD_Y = 70100
 VDD_RAIL = 70100
-NP_X, NM_X = XC - 6825, mirror(XC - 6825)
+LATCH_PITCH = 1300         # columns of the latch row
+NP_X, NM_X = XC - 6 * LATCH_PITCH - 475, mirror(XC - 6 * LATCH_PITCH - 475)
 CLKC_X = XC - 800          # where CLKC drops from Metal4 to XN0
 
-low_rail = tap("ptap1", 600, width="14u").place(XC - 7000, RAIL_LOW)
-to_supply("VSS", RAIL_LOW + 300, low_rail.x, False)
-to_supply("VSS", RAIL_LOW + 300, low_rail.x + low_rail.width, True)
+low_rail = tap("ptap1", 600, width="16.8u").place(XC - 8400, RAIL_LOW)
+to_supply("VSS", RAIL_LOW + 300, low_rail.x + 200, False)
+to_supply("VSS", RAIL_LOW + 300, low_rail.x + low_rail.width - 200, True)
 
-closer = nmos("XN0", "3u", "0.13u").place(XC - 405, CLOSER)
+closer = sized("XN0").place(XC - 405, CLOSER)
 x, y = closer.gate("bottom", x=closer.s(0))
 via(1, x, y)
 closer.strap(0, LT_Y)
@@ -463,15 +558,41 @@ closer.strap(1, RAIL_LOW + 300)
 # between the rows, the gates are contacted in the gap beside them. The
 # inner columns have their outputs towards the axis, so that each output
 # strip has one LT strip beside it, as the outer ones have.
-CORE = [("XN1a", "XP1a", XC - 2600, "XP", 0), ("XN2a", "XP2a", XC - 1300, "XM", 1),
-        ("XN2b", "XP2b", XC + 1300, "XM", 0), ("XN1b", "XP1b", XC + 2600, "XP", 1)]
+CORE = [("XN1", "XP1", XC - 2 * LATCH_PITCH, "XP", 0), ("XN2", "XP2", XC - LATCH_PITCH, "XM", 1),
+        ("XN2", "XP2", XC + LATCH_PITCH, "XM", 0), ("XN1", "XP1", XC + 2 * LATCH_PITCH, "XP", 1)]
+UPPER_TRACK, LOWER_TRACK = XP_TRACK, XM_TRACK
+
+
+def track_of(net, x):
+    # XP above XM left of the axis, XM above XP right of it
+    return UPPER_TRACK if (net == "XP") == (x < XC) else LOWER_TRACK
+
+
 core = []
 for name_n, name_p, centre, output, side in CORE:
-    device_n = nmos(name_n, "1.5u", "0.3u")
+    device_n = sized(name_n, 2)
     device_n.place(centre - device_n.width // 2, LATCH_N - device_n.height)
-    device_p = pmos(name_p, "0.75u", "0.3u")
+    device_p = sized(name_p, 2)
     device_p.place(centre - device_p.width // 2, LATCH_P)
     core.append((device_n, device_p, output, side))
+
+# End dummies of both rows, one column beyond the core, each device's gate
+# and strips on its own supply
+for centre in (XC - 3 * LATCH_PITCH, XC + 3 * LATCH_PITCH):
+    device_n = sized("latch dummy n")
+    device_n.place(centre - device_n.width // 2, LATCH_N - device_n.height)
+    x, y = device_n.gate("bottom")
+    for i in (0, 1):
+        device_n.strap(i, y)
+        device_n.strap(i, RAIL_LOW + 300)
+    wire(1, (device_n.s(0), y), (device_n.s(1), y), width=330)
+    device_p = sized("latch dummy p")
+    device_p.place(centre - device_p.width // 2, LATCH_P)
+    x, y = device_p.gate("top")
+    for i in (0, 1):
+        device_p.strap(i, y)
+        device_p.strap(i, VDD_RAIL + 500)
+    wire(1, (device_p.s(0), y), (device_p.s(1), y), width=330)
 
 for device_n, device_p, output, side in core:
     finger = device_n.fingers[0]
@@ -481,11 +602,11 @@ for device_n, device_p, output, side in core:
     gate_net = "XM" if output == "XP" else "XP"
     # output strip through the gap, on its track
     wire(1, (out_x, LATCH_N), (out_x, LATCH_P), width=160)
-    via(1, out_x, XP_TRACK if output == "XP" else XM_TRACK)
+    via(1, out_x, track_of(output, out_x))
     # gate pad beside the finger
     rect(POLY, min(left, pad_x - 150), PAD_Y - 150, max(right, pad_x + 150), PAD_Y + 150)
     rect(CONTACT, pad_x - 80, PAD_Y - 80, pad_x + 80, PAD_Y + 80)
-    track = XP_TRACK if gate_net == "XP" else XM_TRACK
+    track = track_of(gate_net, pad_x)
     wire(1, (pad_x, PAD_Y), (pad_x, track), width=260)
     via(1, pad_x, track)
     # sources: LT below, VDD above
@@ -494,41 +615,47 @@ for device_n, device_p, output, side in core:
 wire(1, (core[0][0].s(1), LT_Y), (core[3][0].s(0), LT_Y))
 
 # reset devices and latch switches, gates contacted above the row
-equaliser = pmos("XEQ", "2u", "0.13u").place(XC - 405, LATCH_P)
-reset_p = pmos("XA1", "2u", "0.13u").place(XC - 3850 - 405, LATCH_P)
-reset_m = pmos("XA2", "2u", "0.13u").place(mirror(XC - 3850) - 405, LATCH_P)
-switch_p = pmos("XW2", "3u", "0.13u").place(XC - 5100 - 405, LATCH_P)
-switch_m = pmos("XW1", "3u", "0.13u").place(mirror(XC - 5100) - 405, LATCH_P)
+equaliser = sized("XEQ").place(XC - 405, LATCH_P)
+reset_p = sized("XA1").place(XC - 4 * LATCH_PITCH - 405, LATCH_P)
+reset_m = sized("XA2").place(mirror(XC - 4 * LATCH_PITCH) - 405, LATCH_P)
+switch_p = sized("XW2").place(XC - 5 * LATCH_PITCH + 50 - 405, LATCH_P)
+switch_m = sized("XW1").place(mirror(XC - 5 * LATCH_PITCH + 50) - 405, LATCH_P)
 
-for x in (equaliser.s(0), reset_p.s(1), switch_p.s(1)):
-    wire(1, (x, LATCH_P), (x, XP_TRACK), width=160)
-    via(1, x, XP_TRACK)
-for x in (equaliser.s(1), reset_m.s(0)):
-    wire(1, (x, LATCH_P), (x, XM_TRACK), width=160)
-    via(1, x, XM_TRACK)
-via(1, reset_m.s(0), XP_TRACK)              # XM up to the upper track
-wire(1, (switch_m.s(0), LATCH_P), (switch_m.s(0), XP_TRACK), width=160)
-via(1, switch_m.s(0), XP_TRACK)
+# latch nodes of the outer devices on the upper track, each on its own side
+for x in (reset_p.s(1), switch_p.s(1), reset_m.s(0), switch_m.s(0)):
+    wire(1, (x, LATCH_P), (x, UPPER_TRACK), width=160)
+    via(1, x, UPPER_TRACK)
 reset_p.strap(0, VDD_RAIL + 500)
 reset_m.strap(1, VDD_RAIL + 500)
 
-# switch outer ends to the load columns
-for device, index, track, net_x in ((switch_p, 0, XM_TRACK, IP_X), (switch_m, 1, XM_TRACK, IM_X)):
+# switch outer ends to the load columns on the lower track
+for device, index, net_x in ((switch_p, 0, IP_X), (switch_m, 1, IM_X)):
     x = device.s(index)
-    wire(1, (x, LATCH_P), (x, track), width=160)
-    via(1, x, track)
-    wire(2, (x, track), (net_x, track))
-    via(2, net_x, track)
+    wire(1, (x, LATCH_P), (x, LOWER_TRACK), width=160)
+    via(1, x, LOWER_TRACK)
+    wire(2, (x, LOWER_TRACK), (net_x, LOWER_TRACK))
+    via(2, net_x, LOWER_TRACK)
 
-# reset pulse gates on one Metal2 line, clock of the switches on another,
-# both a step above their pads. The lowest line over the latch couples to
-# the upper track, which is XP's over the core, more than to XM's below it.
+# Crossing on the axis: XM rises in Metal2 on it, and XP passes under in
+# Metal1 from its upper track on the left to its lower track on the right,
+# down the equaliser's XP drain
+CROSS = 520
+via(1, XC - CROSS, UPPER_TRACK)
+wire(1, (XC - CROSS, UPPER_TRACK), (equaliser.s(0), UPPER_TRACK), width=290)
+wire(1, (equaliser.s(0), LATCH_P), (equaliser.s(0), LOWER_TRACK), (XC + CROSS, LOWER_TRACK), width=160)
+via(1, XC + CROSS, LOWER_TRACK)
+wire(1, (equaliser.s(1), LATCH_P), (equaliser.s(1), UPPER_TRACK), width=160)
+via(1, equaliser.s(1), UPPER_TRACK)
+wire(2, (XC, LOWER_TRACK), (XC, UPPER_TRACK))
+
+# Reset pulse gates on one Metal2 line, clock of the switches on another,
+# both a step above their pads and mirrored about the axis
 PW_X = XC + 3675          # where PW comes down from the logic
 pads = [reset_p.gate("top", x=reset_p.s(1)), equaliser.gate("top"), reset_m.gate("top", x=reset_m.s(0))]
 for x, y in pads:
     via(1, x, y)
     wire(2, (x, y), (x, PW_Y))
-wire(2, (pads[0][0], PW_Y), (PW_X, PW_Y))
+wire(2, (pads[0][0], PW_Y), (pads[2][0], PW_Y))
 pads = [switch_p.gate("top"), switch_m.gate("top")]
 for x, y in pads:
     via(1, x, y)
@@ -537,11 +664,11 @@ wire(2, (pads[0][0], CLKD_Y), (pads[1][0], CLKD_Y))
 
 # SR input inverters at the two ends
 sense = []
-for name_n, name_p, centre, gate_net, out_side in (("XS2N", "XS2P", XC - 6350, "XP", 0),
-                                                    ("XS1N", "XS1P", mirror(XC - 6350), "XM", 1)):
-    device_n = nmos(name_n, "1u", "0.13u")
+for name_n, name_p, centre, gate_net, out_side in (("XS2N", "XS2P", XC - 6 * LATCH_PITCH, "XP", 0),
+                                                    ("XS1N", "XS1P", mirror(XC - 6 * LATCH_PITCH), "XM", 1)):
+    device_n = sized(name_n)
     device_n.place(centre - 405, LATCH_N - device_n.height)
-    device_p = pmos(name_p, "2u", "0.13u")
+    device_p = sized(name_p)
     device_p.place(centre - 405, LATCH_P)
     finger = device_n.fingers[0]
     left, right = finger[0] + device_n.dx, finger[2] + device_n.dx
@@ -550,7 +677,7 @@ for name_n, name_p, centre, gate_net, out_side in (("XS2N", "XS2P", XC - 6350, "
     wire(1, (out_x, LATCH_N), (out_x, LATCH_P), width=160)
     rect(POLY, min(left, pad_x - 150), PAD_Y - 150, max(right, pad_x + 150), PAD_Y + 150)
     rect(CONTACT, pad_x - 80, PAD_Y - 80, pad_x + 80, PAD_Y + 80)
-    track = XP_TRACK
+    track = UPPER_TRACK
     wire(1, (pad_x, PAD_Y), (pad_x, track), width=260)
     via(1, pad_x, track)
     device_n.strap(1 - out_side, RAIL_LOW + 300)
@@ -562,17 +689,18 @@ for name_n, name_p, centre, gate_net, out_side in (("XS2N", "XS2P", XC - 6350, "
     via(2, net_x, track)
     sense.append((device_n, device_p, pad_x))
 
-# The two latch nodes. Over the core XP runs on the upper track and XM on
-# the lower one; beyond it both run on the upper track, XM from the drain of
-# XA2 on, so that the reset and switch devices see mirror images. The lower
-# XM line runs on over XP's outer drain only so that XM is as long as XP.
-wire(2, (sense[0][2], XP_TRACK), (core[3][0].s(1), XP_TRACK))
-wire(2, (core[0][0].s(0), XM_TRACK), (reset_m.s(0), XM_TRACK))
-wire(2, (reset_m.s(0), XP_TRACK), (sense[1][2], XP_TRACK))
+# The two latch nodes, each on the upper track on its own side and on the
+# lower one across the core on the other side, so that the lines above and
+# below the gap see both alike. XM's lower run starts over XP's outer drain,
+# so that the two runs are mirror images but for the crossing.
+wire(2, (sense[0][2], UPPER_TRACK), (XC - CROSS, UPPER_TRACK))
+wire(2, (XC, UPPER_TRACK), (sense[1][2], UPPER_TRACK))
+wire(2, (core[0][0].s(0), LOWER_TRACK), (XC, LOWER_TRACK))
+wire(2, (XC + CROSS, LOWER_TRACK), (core[3][0].s(1), LOWER_TRACK))
 
-vdd_rail = tap("ntap1", 1000, width="15u").place(XC - 7500, VDD_RAIL)
-to_supply("VDD", VDD_RAIL + 500, vdd_rail.x, False)
-to_supply("VDD", VDD_RAIL + 500, vdd_rail.x + vdd_rail.width, True)
+vdd_rail = tap("ntap1", 1000, width="16.8u").place(XC - 8400, VDD_RAIL)
+to_supply("VDD", VDD_RAIL + 500, vdd_rail.x + 200, False)
+to_supply("VDD", VDD_RAIL + 500, vdd_rail.x + vdd_rail.width - 200, True)
 
 
 # Clock and SR logic: NMOS on top, PMOS below, each column one gate with its
@@ -580,39 +708,42 @@ to_supply("VDD", VDD_RAIL + 500, vdd_rail.x + vdd_rail.width, True)
 # contacted and the outputs join on five Metal2 tracks. The SR latch is split
 # round the clock chain, so that NP and NM each rise straight from their
 # inverter to the gate above it.
-LOGIC_P = 73800            # top of the logic PMOS
-LOGIC_N = 77000            # bottom of the logic NMOS
-T = [LOGIC_P + 500 * (k + 1) for k in range(5)]
-LINK_Y = 79400
-SB_Y = 80000
-HIGH_RAIL = 80400
-
-# NMOS, width, PMOS, width, gate pad (strip, track), joined output (strip,
-# track), PMOS strip alone in the gap (strip, track), NMOS strips above
+# NMOS, PMOS, gate pad (strip, track), joined output (strip, track), PMOS
+# strip alone in the gap (strip, track), NMOS strips above
 COLUMNS = [
-    ("XG2N1", "2u", "XG2P2", "1u", (1, 4), (0, 1), None, {1: "G2"}),
-    ("XG2N2", "1.5u", "XG2P1", "0.5u", (1, 0), None, (0, 1), {0: "G2", 1: "VSS"}),
-    ("XRN2", "2u", "XRP1", "2u", (0, 1), None, (1, 3), {0: "VSS", 1: "H2"}),
-    ("XRN1", "2u", "XRP2", "1u", (0, 2), (1, 3), None, {0: "H2"}),
-    ("XQN1", "2u", "XQP2", "1u", (0, 3), (1, 2), None, {0: "H1"}),
-    ("XQN2", "2u", "XQP1", "2u", (1, 1), None, (0, 2), {0: "H1", 1: "VSS"}),
-    ("XI1N", "1u", "XI1P", "2u", (0, 0), (1, 1), None, {0: "VSS"}),
-    ("XI2N", "0.5u", "XI2P", "1u", (0, 1), (1, 2), None, {0: "VSS"}),
-    ("XI3N", "0.5u", "XI3P", "0.5u", (0, 2), (1, 3), None, {0: "VSS"}),
-    ("XI4N", "0.5u", "XI4P", "1u", (0, 3), (1, 2), None, {0: "VSS"}),
-    ("XPN2", "2u", "XPP2", "1u", (0, 2), (1, 4), None, {0: "CLKC"}),
-    ("XM00", "2u", "XPP1", "0.5u", (1, 1), None, (0, 4), {0: "VSS", 1: "TE"}),
-    ("XM0", "2u", None, None, (None, 3), None, None, {0: "TE", 1: "TS"}),
-    ("XG1N2", "1.5u", "XG1P1", "0.5u", (1, 0), None, (0, 1), {0: "VSS", 1: "G1"}),
-    ("XG1N1", "2u", "XG1P2", "1u", (0, 4), (1, 1), None, {0: "G1"}),
+    ("XG2N1", "XG2P2", (1, 4), (0, 1), None, {1: "G2"}),
+    ("XG2N2", "XG2P1", (1, 0), None, (0, 1), {0: "G2", 1: "VSS"}),
+    ("XRN2", "XRP1", (0, 1), None, (1, 3), {0: "VSS", 1: "H2"}),
+    ("XRN1", "XRP2", (0, 2), (1, 3), None, {0: "H2"}),
+    ("XQN1", "XQP2", (0, 3), (1, 2), None, {0: "H1"}),
+    ("XQN2", "XQP1", (1, 1), None, (0, 2), {0: "H1", 1: "VSS"}),
+    ("XI1N", "XI1P", (0, 0), (1, 1), None, {0: "VSS"}),
+    ("XI2N", "XI2P", (0, 1), (1, 2), None, {0: "VSS"}),
+    ("XI3N", "XI3P", (0, 2), (1, 3), None, {0: "VSS"}),
+    ("XI4N", "XI4P", (0, 3), (1, 2), None, {0: "VSS"}),
+    ("XPN2", "XPP2", (0, 2), (1, 4), None, {0: "CLKC"}),
+    ("XM00", "XPP1", (1, 1), None, (0, 4), {0: "VSS", 1: "TE"}),
+    ("XM0", None, (None, 3), None, None, {0: "TE", 1: "TS"}),
+    ("XG1N2", "XG1P1", (1, 0), None, (0, 1), {0: "VSS", 1: "G1"}),
+    ("XG1N1", "XG1P2", (0, 4), (1, 1), None, {0: "G1"}),
 ]
+# rows from the widest device of each, with room to grow
+WIDEST_P = max(width_of(column[1]) for column in COLUMNS if column[1])
+WIDEST_N = max(width_of(column[0]) for column in COLUMNS)
+LOGIC_P = VDD_RAIL + 1000 + 700 + WIDEST_P + LOGIC_ROOM   # top of the logic PMOS
+LOGIC_N = LOGIC_P + 3200   # bottom of the logic NMOS
+T = [LOGIC_P + 500 * (k + 1) for k in range(5)]
+LINK_Y = LOGIC_N + WIDEST_N + 400 + LOGIC_ROOM
+SB_Y = LINK_Y + 600
+HIGH_RAIL = LINK_Y + 1000
+
 logic = []
-for index, (name_n, w_n, name_p, w_p, pad, out, alone, above) in enumerate(COLUMNS):
+for index, (name_n, name_p, pad, out, alone, above) in enumerate(COLUMNS):
     centre = XC + 1050 * (index - 7)
-    device_n = nmos(name_n, w_n, "0.13u").place(centre - 405, LOGIC_N)
+    device_n = sized(name_n).place(centre - 405, LOGIC_N)
     device_p = None
     if name_p:
-        device_p = pmos(name_p, w_p, "0.13u")
+        device_p = sized(name_p)
         device_p.place(centre - 405, LOGIC_P - device_p.height)
     finger = device_n.fingers[0]
     left, right = finger[0] + device_n.dx, finger[2] + device_n.dx
@@ -675,11 +806,11 @@ for first, i, second, j in ((0, 1, 1, 0), (2, 1, 3, 0), (4, 0, 5, 0), (11, 1, 12
     wire(1, (n_strip(first, i), LINK_Y), (n_strip(second, j), LINK_Y))
 
 high_rail = tap("ptap1", 600, width="15u").place(XC - 7500, HIGH_RAIL)
-to_supply("VSS", HIGH_RAIL + 300, high_rail.x, False)
-to_supply("VSS", HIGH_RAIL + 300, high_rail.x + high_rail.width, True)
+to_supply("VSS", HIGH_RAIL + 300, high_rail.x + 200, False)
+to_supply("VSS", HIGH_RAIL + 300, high_rail.x + high_rail.width - 200, True)
 
 # SR inputs straight up from their inverters
-for net_x, y in ((NP_X, XP_TRACK), (NM_X, XP_TRACK)):
+for net_x, y in ((NP_X, UPPER_TRACK), (NM_X, UPPER_TRACK)):
     wire(3, (net_x, y), (net_x, T[4]))
     via(2, net_x, T[4])
 
@@ -739,6 +870,23 @@ rect(PIMPLANT, min(d.x for d in row_c) - 180, LATCH_P - 300, max(d.x + d.width f
 row_b = [device_p for _, device_p, _ in logic if device_p]
 rect(PIMPLANT, min(d.x for d in row_b) - 180, min(d.y for d in row_b) - 300,
      max(d.x + d.width for d in row_b) + 180, LOGIC_P + 300)
+
+# Fill exclusion of the kit (the nofill datatype of each layer that its
+# filler macros read), over the quad, the comparator pair and the latch, so
+# that chip fill lands nowhere near them instead of landing on one side.
+NOFILL = [layout.layer(160, 0)]
+
+
+def keep_fill_off(devices, margin=1000):
+    box = (min(d.x for d in devices) - margin, min(d.y for d in devices) - margin,
+           max(d.x + d.width for d in devices) + margin, max(d.top for d in devices) + margin)
+    for layer in NOFILL:
+        rect(layer, *box)
+
+
+keep_fill_off(lower + upper + [device for pair_of in dummies for device in pair_of])
+keep_fill_off(pair)
+keep_fill_off([switch_p, switch_m] + [device for column in core for device in column[:2]])
 
 layout.write(GDS)
 print("slice: %.2f x %.2f um" % (top.bbox().width() / 1000, top.bbox().height() / 1000))
