@@ -27,15 +27,15 @@ PIN = {1: layout.layer(8, 2), 2: layout.layer(10, 2), 3: layout.layer(30, 2), 4:
 VIA = {1: layout.layer(19, 0), 2: layout.layer(29, 0), 3: layout.layer(49, 0)}
 
 # Device sizes, w and l in um, as in the schematic. A device drawn in parts
-# takes its share of w and of the fingers in each. The dummies are the
-# drawing's own.
+# takes its share of w and of the fingers in each, and a resistor drawn in
+# series its share of l. The dummies are the drawing's own.
 SIZE = {
     "XM1": ("nmos", 40, 0.5, 4), "XM2": ("nmos", 40, 0.5, 4), "XM3": ("nmos", 40, 0.5, 4), "XM4": ("nmos", 40, 0.5, 4),
     "XT1": ("nmos", 10, 1, 2), "XT2": ("nmos", 10, 1, 2),
     "XNM1": ("nmos", 30, 0.5, 3), "XNM3": ("nmos", 30, 0.5, 3),
     "XRP": ("rppd", 2, 20, 1), "XRN": ("rppd", 2, 20, 1),
-    "XI1N": ("nmos", 1, 0.13, 1), "XI1P": ("pmos", 3, 0.13, 1),
-    "XI2N": ("nmos", 1.5, 0.13, 1), "XI2P": ("pmos", 1, 0.13, 1),
+    "XI1N": ("nmos", 1, 0.13, 1), "XI1P": ("pmos", 2, 0.13, 1),
+    "XI2N": ("nmos", 0.5, 0.13, 1), "XI2P": ("pmos", 1, 0.13, 1),
     "XI3N": ("nmos", 0.5, 0.13, 1), "XI3P": ("pmos", 2, 0.13, 1),
     "XI4N": ("nmos", 1, 0.13, 1), "XI4P": ("pmos", 1, 0.13, 1),
     "XPN2": ("nmos", 2, 0.13, 1), "XPP1": ("pmos", 0.5, 0.13, 1), "XPP2": ("pmos", 2, 0.13, 1),
@@ -138,6 +138,7 @@ class Device:
         self.width = max(b[2] for b in body) - self.body_left
         self.height = max(b[3] for b in body) - self.body_bottom
         self.metal = shapes_of(self.cell, METAL[1])
+        self.dx = self.dy = 0
         self.fingers = []
         if kind in ("nmos", "pmos"):
             self.fingers = sorted(b for b in shapes_of(self.cell, POLY) if b[1] < 0 < b[3])
@@ -201,6 +202,12 @@ def sized(name, parts=1):
     return Device(kind, name, um(w / parts), um(l), max(fingers // parts, 1))
 
 
+def in_series(name, parts):
+    # one of a resistor's parts in series, a share of its length
+    kind, w, l, _ = SIZE[name]
+    return Device(kind, name, um(w), um(l / parts))
+
+
 def width_of(name):
     # drawn width of a one-finger device, in nm
     return round(SIZE[name][1] * 1000)
@@ -212,7 +219,7 @@ def tap(kind, height, width="1u"):
 
 # Floorplan, in nm, from the bottom up; every wire is placed by hand
 
-XC = 15900                 # mirror axis of the slice
+XC = 20200                 # mirror axis of the slice
 
 
 def mirror(x):
@@ -220,26 +227,36 @@ def mirror(x):
 
 
 PAIR = 49900               # bottom of the comparator pair
-PAIR_DRAINS = (PAIR + 5000, PAIR + 6000)   # IP and IM tracks over it
+# IP and IM tracks over it, far enough apart that they couple little
+PAIR_DRAINS = (PAIR + 3500, PAIR + 6500)
 RAIL_LOW = 57600           # VSS tap under the latch
 
 
-# Latch loads side by side at the left edge, IP and IM heads at the top
-LOAD_BOTTOM = 1200
-IP_X, IM_X = XC - 9100, mirror(XC - 9100)
-LOAD_X = (400, 3400)
-load_one = sized("XRL1").place(LOAD_X[0], LOAD_BOTTOM)
-load_two = sized("XRL2").place(LOAD_X[1], LOAD_BOTTOM)
+# Latch loads at the left edge, each as two halves in series, folded ABBA
+# with XRL1 outside. The heads of both outputs are at the pair's height, so
+# that IP and IM join the pair's drain tracks straight from their loads.
+LOAD_PITCH = 2400          # the salicide blocks of neighbours merge
+# The upper heads sit under both tracks, so that neither output rises back
+# over its own body
+LOAD_HEADS = PAIR_DRAINS[0] - 700
+LOAD_ORDER = ("XRL1", "XRL2", "XRL2", "XRL1")
+loads = [in_series(name, 2) for name in LOAD_ORDER]
+LOAD_BOTTOM = LOAD_HEADS - loads[0].head(True)[1] + loads[0].body_bottom
+for k, device in enumerate(loads):
+    device.place(400 + k * LOAD_PITCH, LOAD_BOTTOM)
+IP_HEAD, IM_HEAD = loads[3].head(True), loads[2].head(True)
+# one implant and one salicide block over the group, with no notch between halves
+EXTBLOCK, SALBLOCK = layout.layer(111, 0), layout.layer(28, 0)
+for layer, margin, end in ((PIMPLANT, 180, 610), (EXTBLOCK, 200, 610), (SALBLOCK, 200, 0)):
+    rect(layer, loads[0].x - margin, LOAD_BOTTOM - end, loads[-1].x + loads[-1].width + margin, loads[0].top + end)
+# The load columns rise from the pair to the latch switches just outside
+# them, well away from the supply lines
+IP_X, IM_X = XC - 7000, mirror(XC - 7000)
 
-# Supplies run in Metal3, VDD over the gap between the two loads, and VSS
-# as far beside each load column
-VDD_X = ((load_one.x + load_one.width + load_two.x) // 2, IM_X + 1800)
-VSS_X = (IP_X - 800, IM_X + 800)
-LOAD_TOP = load_one.head(True)[1]
-IP_TRACK = LOAD_TOP + 1500
-HEIGHT = IP_TRACK + 700
-for x in VDD_X + VSS_X:
-    wire(3, (x, 700), (x, HEIGHT - 500), width=600)
+# Supplies run in Metal3, VSS mirrored beside the pair, and VDD on the left
+# over a gap between XRL1 and XRL2, which it passes alike
+VSS_X = (XC - 9900, mirror(XC - 9900))
+VDD_X = ((loads[0].centre + loads[1].centre) // 2, VSS_X[1] + 1000)
 label(3, "VDD", VDD_X[0], 40000)
 label(3, "VSS", VSS_X[0], 40000)
 
@@ -252,26 +269,16 @@ def to_supply(net, y, x_from, right=False):
     stack(x, y, 1, 3)
 
 
-# both loads' feet on one Metal1 bar to VDD
-y = load_one.head(False)[1]
-wire(1, (load_one.head(False)[0], y), (load_two.head(False)[0], y), width=300)
+# upper heads of the outer halves to VDD
+y = loads[0].head(True)[1]
+wire(1, (loads[0].head(True)[0], y), (loads[1].head(True)[0], y), width=300)
 stack(VDD_X[0], y, 1, 3)
-
-# Heads to the load columns on two Metal2 tracks of one length. IM crosses
-# the cell, and IP runs on past its column as far, so that both outputs
-# carry the same wire.
-x, y = load_two.head(True)
-via(1, x, y)
-wire(2, (x, y), (IM_X, y))
-stack(IM_X, y, 2, 3)
-x, y = load_one.head(True)
-wire(1, (x, y), (x, IP_TRACK), width=300)
-via(1, x, IP_TRACK)
-wire(2, (x, IP_TRACK), (x + IM_X - load_two.head(True)[0], IP_TRACK))
-via(2, IP_X, IP_TRACK)
-# the IM column runs on below its track by what IP's extra rise costs
-wire(3, (IP_X, IP_TRACK), (IP_X, PAIR_DRAINS[0]))
-wire(3, (IM_X, LOAD_TOP), (IM_X, LOAD_TOP - IP_TRACK + PAIR_DRAINS[0]))
+# lower heads in series, XRL2's in Metal1 and XRL1's over it in Metal2
+y = loads[1].head(False)[1]
+wire(1, (loads[1].head(False)[0], y), (loads[2].head(False)[0], y), width=300)
+for device in (loads[0], loads[3]):
+    via(1, device.head(False)[0], y)
+wire(2, (loads[0].head(False)[0], y), (loads[3].head(False)[0], y))
 
 
 # Preamp input quad: every device in two halves on the diagonals, so all four
@@ -485,8 +492,9 @@ via(2, PP_X, PP_GATE_Y)
 wire(3, (PN_X, HIGH_TRACKS["PN"]), (PN_X, PN_GATE_Y))
 wire(3, (PP_X, HIGH_TRACKS["PP"]), (PP_X, PN_GATE_Y))
 
-# sources on one Metal2 line, drains on one track each, mirrored in extent
-SOURCE_Y = PAIR + 2000
+# Sources on one Metal2 line between the IP and IM tracks, so that the tail
+# couples onto both alike
+SOURCE_Y = (PAIR_DRAINS[0] + PAIR_DRAINS[1]) // 2
 sources_x = [pair[k].s(1 - PAIR_DRAIN[k]) for k in range(1, 5)]
 for x in sources_x:
     via(1, x, SOURCE_Y)
@@ -497,8 +505,14 @@ for x in ip_drains:
     via(1, x, PAIR_DRAINS[0])
 for x in im_drains:
     via(1, x, PAIR_DRAINS[1])
-wire(2, (IP_X, PAIR_DRAINS[0]), (ip_drains[1], PAIR_DRAINS[0]))
-wire(2, (mirror(ip_drains[1]), PAIR_DRAINS[1]), (IM_X, PAIR_DRAINS[1]))
+# Both tracks start at their load's head. IP's runs on past its last drain
+# to 1.8 um short of IM's column, where the two outputs weigh the same in
+# the extraction.
+for (x, y), track in ((IP_HEAD, PAIR_DRAINS[0]), (IM_HEAD, PAIR_DRAINS[1])):
+    wire(1, (x, y), (x, track), width=300)
+    via(1, x, track)
+wire(2, (IP_HEAD[0], PAIR_DRAINS[0]), (IM_X - 1800, PAIR_DRAINS[0]))
+wire(2, (IM_HEAD[0], PAIR_DRAINS[1]), (IM_X, PAIR_DRAINS[1]))
 via(2, IP_X, PAIR_DRAINS[0])
 via(2, IM_X, PAIR_DRAINS[1])
 
@@ -628,13 +642,15 @@ for x in (reset_p.s(1), switch_p.s(1), reset_m.s(0), switch_m.s(0)):
 reset_p.strap(0, VDD_RAIL + 500)
 reset_m.strap(1, VDD_RAIL + 500)
 
-# switch outer ends to the load columns on the lower track
+# switch outer ends to the load columns on the lower track. Both columns
+# start at IP's track, IM's a stub below its own.
 for device, index, net_x in ((switch_p, 0, IP_X), (switch_m, 1, IM_X)):
     x = device.s(index)
     wire(1, (x, LATCH_P), (x, LOWER_TRACK), width=160)
     via(1, x, LOWER_TRACK)
     wire(2, (x, LOWER_TRACK), (net_x, LOWER_TRACK))
     via(2, net_x, LOWER_TRACK)
+    wire(3, (net_x, PAIR_DRAINS[0]), (net_x, LOWER_TRACK))
 
 # Crossing on the axis: XM rises in Metal2 on it, and XP passes under in
 # Metal1 from its upper track on the left to its lower track on the right,
@@ -691,11 +707,12 @@ for name_n, name_p, centre, gate_net, out_side in (("XS2N", "XS2P", XC - 6 * LAT
 
 # The two latch nodes, each on the upper track on its own side and on the
 # lower one across the core on the other side, so that the lines above and
-# below the gap see both alike. XM's lower run starts over XP's outer drain,
-# so that the two runs are mirror images but for the crossing.
+# below the gap see both alike. XP passes the axis in Metal1, which sees
+# more of the substrate and the well than XM's step in Metal2, so XM's lower
+# run starts 3.2 um beyond XP's outer drain, where the two weigh the same.
 wire(2, (sense[0][2], UPPER_TRACK), (XC - CROSS, UPPER_TRACK))
 wire(2, (XC, UPPER_TRACK), (sense[1][2], UPPER_TRACK))
-wire(2, (core[0][0].s(0), LOWER_TRACK), (XC, LOWER_TRACK))
+wire(2, (core[0][0].s(0) - 3200, LOWER_TRACK), (XC, LOWER_TRACK))
 wire(2, (XC + CROSS, LOWER_TRACK), (core[3][0].s(1), LOWER_TRACK))
 
 vdd_rail = tap("ntap1", 1000, width="16.8u").place(XC - 8400, VDD_RAIL)
@@ -806,6 +823,8 @@ for first, i, second, j in ((0, 1, 1, 0), (2, 1, 3, 0), (4, 0, 5, 0), (11, 1, 12
     wire(1, (n_strip(first, i), LINK_Y), (n_strip(second, j), LINK_Y))
 
 high_rail = tap("ptap1", 600, width="15u").place(XC - 7500, HIGH_RAIL)
+for x in VDD_X + VSS_X:
+    wire(3, (x, 700), (x, HIGH_RAIL + 300), width=600)
 to_supply("VSS", HIGH_RAIL + 300, high_rail.x + 200, False)
 to_supply("VSS", HIGH_RAIL + 300, high_rail.x + high_rail.width - 200, True)
 
@@ -886,6 +905,7 @@ def keep_fill_off(devices, margin=1000):
 
 keep_fill_off(lower + upper + [device for pair_of in dummies for device in pair_of])
 keep_fill_off(pair)
+keep_fill_off(loads)
 keep_fill_off([switch_p, switch_m] + [device for column in core for device in column[:2]])
 
 layout.write(GDS)
