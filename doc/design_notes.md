@@ -31,6 +31,16 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Operating point of the memory deck at ss_cold.** With the clock generator and 31 comparators on CLKC, the operating point diverged at ss_cold once the ladder went to 3.1 kohm, and the failed point left the threshold unset. A 1 Tohm shunt on every node gives the floating nodes a DC path, as in the converter fixture, and the figures at the other corners did not move.
 
+**A reset pulse that outlasted the reset.** The offset bench now clocks the slice with clock_gen at codes 0000 and 1111 and takes its input through the track-and-hold (Offset bench below). At ss_hot the reset pulse PW lasted 596 ps from CLKC falling, while CLKC stayed low for 872 ps at code 0000 and 592 ps at code 1111. The input stage therefore had 276 ps to build its gain before the strobe at code 0000 and none at code 1111, and 27 of 30 searches at code 1111 ran off their 4 mV window. The sigma read 2.89 mV at code 0000 and 6.96 mV at code 1111 (30 samples, drawing of ca005be). The pulse is four gates long (CLKB, the local CLKD, E1, E2), and its last two stages were slow by design. Widening XI3P from 0.5 to 2 um, XI4N from 0.5 to 1 um and XPP2 from 1 to 2 um cut it to 426 ps, which leaves 446 ps at code 0000 and 161 ps at code 1111.
+
+**Strong local clock edges that raised the offset.** A first cut of the shorter pulse also widened the two local clock inverters XI1 and XI2, and the pulse fell to 307 ps. The sigma then rose to 3.90 mV at code 0000 and 5.63 mV at code 1111 at ss_hot, and to 4.37 and 4.76 mV at ff_hot. Ten mismatch samples with only one group of devices drawn each showed where it came from: the strong reset devices XA1, XA2 and XEQ gave 4.07 mV at code 0000 and 8.41 mV at code 1111, the latch NMOS 2.41 and 7.44 mV, the preamplifier 1.94 mV, the latch PMOS 1.51 mV, the comparator pair 1.28 mV, and the latch switches, the SR inputs, the T/H, the clocks and the ladder less than 0.3 mV each. The fast CLKD edges opened the latch switches XW1 and XW2 right at the strobe, so the input pair stopped driving the latch just as it began to regenerate, and closed them before the reset devices had pulled the latch nodes up. Making the opening edge slow again brought the samples with the largest offsets back to within 0.2 mV of the no-mismatch offset at code 0000, but the 30-sample sigma still read 3.40 and 5.29 mV. With both edges as slow as before and only the pulse's last two stages widened, it fell to 2.48 and 3.12 mV.
+
+**Code 1111 at ss_hot.** With the pulse of 426 ps the 30-sample sigma is 2.07, 2.48, 1.98, 1.96 and 2.54 mV at code 0000 and 2.15, 3.12, 2.11, 2.01 and 2.83 mV at code 1111 at tt, ss_hot, ss_cold, ff_cold and ff_hot (offset bench on the drawing of ca005be with the new sizes in its netlist). A still shorter pulse did not move code 1111 at ss_hot: XI3P of 3 um with XI4N of 1.5 um gave 3.06 mV, and XI3P of 4 um with XI4N of 2 um and XPP2 of 3 um also 3.06 mV. A pulse that ends at a fixed time after the rising CLK edge, from a line that clock_gen drives to every slice, keeps the window the same at every code (251 and 274 ps at ss_hot). Its prototype, built with the fast closing edge of the first cut, gave 3.84 and 4.50 mV at ss_hot and 5.17 and 5.03 mV at ff_hot (ten samples), and it was not tried again with the slow edges, because it adds a line to every slice. The code-1111 row stays in signoff/pending with its best figure.
+
+**Offset bench through the real chain.** The offset deck took its input from an ideal source through 25 ohm onto 2.5 pF and clocked CLKC from one kit inverter. It now holds the input on the track-and-hold with clock_gen's TRK, clocks the slice from clock_gen at the code under test, takes its thresholds from the ladder, and carries the other 30 slices on the hold nodes, CLKC and VBN as one instance with m=30. On the slice of ca005be the sigma at ss_hot went from 2.67 mV (CI run of 94d66be) to 2.89 mV. The clock starts high, so that the T/H tracks the input at the operating point, and each step of the search reads the first decision. A step took 2.9 s at tt with trapezoidal integration and a 0.1 pC charge tolerance against 7.1 s with gear at reltol 1e-4, and the dynamic gmin stepping of each step's operating point takes about a third of it. Seven steps over 24 mV at code 0000 and four over 4 mV at code 1111, read 0.45 ns after the strobe with a 50 ps step limit, take about 20 s a sample on a loaded machine, against 54 s with eight and four steps read from Q at 2.5 ns. A 50 ps step limit gave the same trip points as 20 ps on the sample compared. Against eight and four steps read from Q, the trip points of the same 30 samples moved by 0.07 to 0.24 mV rms at four corners and by 0.75 mV rms at ss_hot, and no sigma moved by more than 0.04 mV.
+
+**Memory deck through the T/H.** Through the real track-and-hold the memory deck decided its 12.5 mV inputs wrong at ss_hot and read a stored-decision move of 1.09 V (tt passed). The T/H keeps 2 % of the sample before at ss_hot (front_end bench), and after a full-scale opposite sample that moves the held value at position 1 by about 16 mV, more than the test's 12.5 mV. The memory deck therefore keeps its ideal source, so that its rows measure the comparator's memory alone, and the T/H's share is held by its own row.
+
 ## Duty-cycle correction and clock generator
 
 **Slow CLKC tree.** Four stages from the NAND to CLKC took 227 ps at tt, because a fanout-of-4 inverter takes about 63 ps in this kit. The tree now has two stages with a fanout of about five, and the CLK inverter is stronger.
@@ -52,6 +62,12 @@ Each note is a failure met while designing, with its cause and the fix that went
 **Short track phase at the slow corners.** TRK rose about 0.35 ns after CLKC reached the array, through a VBD-starved inverter started at CLKO, and the bootstrapped switch gate came up 0.17 ns after TRK. The switch was therefore on for about 0.25 ns at ss_hot, and a held sample kept 19 % of the one before at ss_hot and 20 % at ss_cold (front-end scratch deck, schematic). The T/H gate is now NAND(CLK, CLKO), so tracking starts as CLKO rises, beside the two-stage CLKC tree, and the TRK driver is 48 um of PMOS. The switch gate now crosses its midpoint about 130 ps after CLKC does at the array, when the comparators' inputs are already cut off. The track phase is 788 ps at tt, 665 ps at ss_hot, 670 ps at ss_cold and 848 ps at ff_cold (duty bench, extracted slice). Starting the same path from the first CLKC stage, or from CLKC itself, gained only 0.1 ns, because every gate at ss_hot costs 50 to 80 ps.
 
 **Span spread over corners.** The restoring inverter's delay grows with its input slope, most at ss_cold, so the span runs from 13.2 points at ff_cold to 18.5 at ss_cold (duty deck with its real loads, CI run of commit 29faefd) against about 1.1 to 1.2 from the capacitor and supply terms alone. The unit was sized so that ff_cold keeps at least 13 points.
+
+**Span below 12 points at ff_hot.** The fifth corner, ff devices at 1.08 V and 125 C with bcs passives, gave a span of 11.71 points (duty bench, signoff sim at ff_hot on ca005be), while ss_cold gave 18.23. The restoring inverter of the delayed path, more than its input slope, set that spread. At 1.08 V and ss both of its devices are barely on near VDD/2, so at code 1111 it switched with dly near 0.30 V at ss_cold against 0.42 V at ff_hot, which added 122 ps to the span at ss_cold against 38 ps at ff_hot (scratch deck of the dcc with capacitor loads). The kit's cap_cmim moves by 10 % each way, so capacitors and supply alone give about 1.22 between ss and ff_hot rather than 1.1. The starving current at mid-ramp also reads 290 uA at ff_hot against 251 to 262 uA at ss, partly because preamp_bias gives 49.6 uA at ff_hot and 46.1 uA at ss_cold. The delayed path's restoring stage is now an NMOS that pulls against a 100 uA copy of the bias, with a small PMOS to finish the rise. Its trip sits near the starving gate voltage, which is higher where the devices are slow, and the span now runs from 12.13 points at ff_hot to 15.25 at tt, with 12.80 at ss_cold and 12.88 at ss_hot. The reset at code 1111 grew by 86 to 125 ps at the slow corners, to about 750 ps. A wider plain inverter (10.7 to 14.9 points in the scratch deck) and an NMOS against a 200 uA pull-up (6.3 to 12.5) were tried first.
+
+**A reset of the delay node that did not finish.** At code 1111 the starved PMOS edge left dly 0.12 to 0.13 V below VDD at ss when the next edge began, which shortened the top codes at ss and hid part of the spread. With the new restoring stage and the PMOS finishing stack still gated by the delayed clock, that stack started later, and the top step at ss_cold fell to 0.03 points (duty bench, 230 uA against a 200 uA pull-up). The PMOS finishing stack is now released by the direct clock, after the strobe, so the strobe stays on the direct path.
+
+**Nominal duty and skew after the new stage.** At code 0000 the new stage is about 30 ps faster than the plain inverter at ss_cold and as fast at ff_cold, and its trip does not follow VDD, so with 250 uA the nominal duty ran from 49.67 % to 52.04 % (ff_cold over the limit). The delayed path now starves at 260 uA, which gives 49.62 % to 51.69 %. Without the old dummy gate the direct clock rose up to 15 ps after the delayed one at ss_hot (scratch deck), so the direct path starves at 380 uA, which gives a skew of 30 ps at ff_cold, 8 ps at ss_cold and -3.2 ps at ss_hot (duty bench). The two paths are therefore no longer alike up to the NAND, and the drawn trim cell must follow the schematic rather than copy one path. Each extra 0.1 point of span at ff_hot costs about 0.07 point of nominal duty at ff_cold with this stage, so 12.6 points at ff_hot would need a trip point that rises with VDD.
 
 ## Track-and-hold
 
@@ -78,6 +94,8 @@ Each note is a failure met while designing, with its cause and the fix that went
 **Operating point at ss_cold.** The ramp deck's operating point diverged to NaN at ss_cold, through gmin and source stepping, because the hold nodes and the boost capacitors of the track-and-hold have no DC path while it holds. The converter decks now set rshunt to 1 Tohm, which gave a converged operating point at ss_cold and loads each node with 1 pA a volt.
 
 **Reference feeds shrink the thresholds.** The ladder was 889 ohm at tt, and the benches feed it through 10 ohm from each reference, so the thresholds stepped by 24.45 mV instead of 25 mV and the end thresholds sat 8 mV inside their ideal places (ramp deck, tt). The ladder is now 32 segments of rppd 5 um by 1.6 um, about 3.1 kohm, which leaves 2.4 mV at the ends (DC sweep of the preamplifiers at positions 1 and 31, tt). The preamplifier's own balance against the held common mode moves the end thresholds by less than 2 mV at every corner in the same sweep, and the T/H's level-dependent pedestal widens the held full scale by about 1 %. The offset and decision decks take their thresholds from the tap voltages, so the feeds do not bias those figures.
+
+**A ladder that settles as a whole, not tap by tap.** The ladder's comment gave a preamplifier kick 0.3 ns to settle through the 0.9 kohm of the middle tap. The 62 reference gates kick every tap at once at each strobe and hold edge, though, so the taps move together and recover through the whole ladder. At ss_hot a differential threshold t(k) - t(32 - k) stood 3.8 mV off its DC value just before the strobe, and 3.4 mV at ff_hot (front_end bench, which now prints this error). Run to 40 ns the deck showed the same 3.8 to 4.0 mV in every period, largest near k = 6, with the middle tap 10.7 mV below DC at each strobe, so the error is a fixed pattern and does not depend on the input. Fifteen cap_cmim capacitors of 18 by 18 um, each across a pair of taps T(32 - k) and T(k), now leave at most 1.34 mV (0.63, 1.34, 0.27, 1.14 and 0.90 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot). A capacitor across the pair counts twice for the difference that a comparator sees, so 15 of them do the work of 31 grounded ones of twice the size. Grounded ones gave 1.70 mV at 0.49 pF and 1.44 mV at 1.0 pF each at ss_hot. A ladder of 2.1 kohm with the same capacitors gave 0.93 mV but moved the end thresholds 1.3 mV further inside, and was not taken. At ff_cold the error grew from 0.64 to 1.14 mV with the capacitors and changed sign, and a 40 ns run holds 1.00 to 1.04 mV in every period there, so it is the slower ladder's ripple landing elsewhere in the period, not the deck's start. The row's own figure at ss_hot still carries part of the ladder's recovery from the deck's start (0.80 mV after 40 ns against 1.34 mV at the deck's strobes). The capacitors add 4,860 um2 of MIM and no power, and the DC thresholds are unchanged at -372.4 to -372.8 and +372.4 to +372.8 mV between taps 1 and 31.
 
 **End thresholds at ff_cold.** With the 3.1 kohm ladder the ramp's end transitions lie at -373.4 and +376.6 mV at tt and at -373.4 and +370.4 mV at ss_hot and ss_cold, each read halfway between two samples of the ramp's 6.25 mV grid, so within a quarter LSB of their places. At ff_cold they read -385.9 and +382.9 mV (ramp bench, CI run of commit 4c1bbd6), so the true transitions lie between 382.8 and 389.0 mV below zero and between 379.7 and 386.0 mV above. The code error there is 1 LSB, as at tt. The model's calibration runs explain part of it. The end slices trip at -371.9 and +371.9 mV at ff_cold in DC (31-slice offset deck, model bench), inside their places as at the other corners, but the front end's gain is 0.985 there against 0.995 to 0.999 at the other corners (front-end fit, model bench). That moves the end transitions out to about -377.6 and +377.6 mV. The remaining 2 to 11 mV have not been traced, and this stays open.
 
