@@ -24,11 +24,11 @@ VINN INNSRC 0 pwl(0 {vcm + span/4} {start * period} {vcm + span/4} {(start + sam
 
 .control
 save v(CLKSRC) v(INPSRC) v(INNSRC) v(D0) v(D1) v(D2) v(D3) v(D4) i(VDD) i(VREFP)
-* The encoder's A devices make XSPICE cut trtol to 1 for the whole circuit. The ramp runs at
-* ngspice's analog default of 7 instead, in about half the time. Against trtol 1 a transition
-* moved by at most one sample and power by at most 2.7 %. If a run ends in "timestep too
-* small", remove the line to go back to 1.
-set xtrtol=7
+* The encoder's A devices make XSPICE cut trtol to 1 for the whole circuit. The ramp runs at 2,
+* as the sine does. At ngspice's analog default of 7 it took half the time of 1, but with the
+* ladder's capacitors and the new dcc stage it ended in "timestep too small" at tt and ff_cold.
+* If a run ends so at 2, remove the line to go back to 1.
+set xtrtol=2
 run
 linearize v(CLKSRC) v(INPSRC) v(INNSRC) v(D0) v(D1) v(D2) v(D3) v(D4) i(VDD) i(VREFP)
 wrdata ramp.txt v(CLKSRC) v(INPSRC)-v(INNSRC) v(D0) v(D1) v(D2) v(D3) v(D4) i(VDD) i(VREFP)

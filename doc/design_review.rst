@@ -11,7 +11,9 @@ that followed to the comparator, the clocking, the preamplifier and the ladder
 were reviewed once more by a reader who had only the specification and a
 description of the changes (W1 to W5). The pipelined encoder, the merged
 extraction of the slice, the converter decks' time-step tolerance and the
-model's calibration runs went to another such reader (X1 to X7).
+model's calibration runs went to another such reader (X1 to X7). Three readers then
+took the signed-off converter of commit ca005be, its model and measurement code, and
+its drawn slice (Y1 to Y15), and one more reader the revised plan (Z1 to Z5).
 
 Severity says what the fault would have cost: *blocks* means a row of the
 specification could not be met, *risks* means a row could be lost at a corner
@@ -370,3 +372,154 @@ or in a long run, and *schedule* means CI time.
      - Already so. The model's tone is bin 1973 of 4096, 240.85 MHz, and the
        agree bench's is bin 61 of 128.
      - model bench; agree bench.
+   * - Y1
+     - The model gives every trim code the memory of a typed law, so every
+       code ties and the search freezes code 0000, while the tester's own
+       timing runs show the memory falling with the code.
+     - blocks the trim procedure
+     - Open. The model's terms per code are not built yet and stand in
+       signoff/pending (model_per_code_terms). The offset bench now gives the
+       offset at codes 0000 and 1111 that they need.
+     - none yet.
+   * - Y2
+     - The reset pulse eats the input stage's gain window as the code rises,
+       and the offset sigma grows from 2.63 to 3.75 mV at ss_hot.
+     - blocks offset_sigma on a trimmed die
+     - The pulse's last two stages are wider, so it lasts 426 instead of
+       596 ps at ss_hot, and the latch switches keep their slow edges. The
+       window at code 1111 is 161 ps where it was none. The offset bench
+       bisects every sample at codes 0000 and 1111 and prints the shift, and
+       the project row offset_sigma_code_1111 holds the code-1111 sigma at
+       all five corners. At ss_hot it reads RUN_Y2 and stays in pending with
+       the attempts listed in the design notes.
+     - offset bench, rows offset_sigma and offset_sigma_code_1111 (RUNNAME).
+   * - Y3
+     - The offset misses its limit with ff devices at 1.08 V and 125 C.
+     - blocks offset_sigma
+     - The locked limits carry ff_hot for every row. With the shorter pulse
+       the offset there reads RUN_Y3 on the extracted slice.
+     - every row at ff_hot (RUNNAME).
+   * - Y4
+     - The held-share row is measured at three quarters of full scale, and its
+       figure also carries the T/H's gain and pedestal.
+     - blocks held_share at ss_hot
+     - Open, in signoff/pending (held_share_full_scale).
+     - none yet.
+   * - Y5
+     - The ladder taps are still moving at the strobe, and two thresholds are
+       off by a fifth of an LSB at ss_hot.
+     - risks ENOB near Nyquist
+     - Fifteen cap_cmim capacitors across the tap pairs T(32 - k) and T(k).
+       The largest threshold error at the strobe is RUN_Y5, against 3.8 mV
+       before, and the ladder's comment says how it settles.
+     - front_end bench, row threshold_error_at_strobe (RUNNAME).
+   * - Y6
+     - The slice benches feed the slice from ideal sources instead of the
+       track-and-hold and the bank.
+     - risks offset_sigma and the memory rows
+     - The offset bench holds its input on the track-and-hold with clock_gen's
+       TRK, takes its thresholds from the ladder and carries the other 30
+       slices on the hold nodes (2.89 against 2.67 mV at ss_hot on the same
+       slice). The memory deck keeps its ideal source, because through the
+       T/H the held share of a full-scale opposite sample, about 16 mV at
+       position 1, exceeds its 12.5 mV test input. The decision bench's timing
+       deck keeps its source too. Both stand in signoff/pending
+       (real_chain_slice_benches), and the track_hold bench still has fixed
+       drains.
+     - offset bench (RUNNAME).
+   * - Y7
+     - Seven mutations of the calibration code pass the tests.
+     - risks every model row
+     - Open, in signoff/pending (calibration_log_tests).
+     - none yet.
+   * - Y8
+     - The deck reader accepts nan, inf and a name printed twice, and the
+       decision time's worst-of picks the finite one.
+     - risks decision_time
+     - Open, in signoff/pending (deck_reader_checks).
+     - none yet.
+   * - Y9
+     - No model figure catches the T/H driver fault.
+     - the specification asks for one circuit fault that moves the model
+     - Open, in signoff/pending (fault_model_figure).
+     - none yet.
+   * - Y10
+     - The bootstrapped switch takes its gate 2 V above the bulk, and XP and
+       PP undershoot as tracking starts.
+     - reliability, no row
+     - Open, in signoff/pending (track_hold_operating_area).
+     - none yet.
+   * - Y11
+     - The comparator pair and its loads are not matched in the drawing.
+     - risks offset in silicon
+     - The comparator pair is ABBA on single fingers with a dummy finger at
+       each end, both latch rows carry end dummies, and the two loads lie
+       side by side at the left edge, each as two 43 um halves folded ABBA
+       with its output head at the pair's height.
+     - slice configuration (DRC, LVS, decision); scripts/pair_balance.py.
+   * - Y12
+     - PW and LT couple more onto one latch node than the other, and the
+       quad's output columns differ in length.
+     - risks offset_sigma at ss_hot
+     - The latch tracks cross on the axis, TS rises up the axis and the
+       quad's output columns are equal. PW now couples 0.148 and 0.153 fF
+       onto XP and XM, LT 0.337 and 0.336 fF, and PP and PN carry 17.50 and
+       17.54 fF. TS still couples 0.046 fF more onto XM than onto XP.
+     - scripts/pair_balance.py; offset bench with no mismatch.
+   * - Y13
+     - The extraction gives the Miller dummies several times their drawn
+       junctions, and their width was tuned on that.
+     - risks held_share
+     - merge_fingers gives a device whose drain and source are one net the
+       diffusion its fingers draw, with a test on such a device. On that
+       netlist the held share reads RUN_Y13, so the dummies keep 30 um.
+     - tests/test_merge_fingers.py; front_end bench (RUNNAME).
+   * - Y14
+     - The slice has no fill and no fill exclusion.
+     - risks matching after chip fill
+     - NoMetFiller covers the quad, the pair, the latch and the loads. The
+       kit's Activ and GatPoly exclusion (datatype 23) makes Magic drop the
+       wiring under it, so it is not drawn and stands in signoff/pending
+       (slice_fill_exclusion).
+     - slice layout.
+   * - Y15
+     - The model bench and the decision bench run two different searches.
+     - risks decision_time and model_enob
+     - Open, in signoff/pending (one_tester_procedure).
+     - none yet.
+   * - Z1
+     - CI would need about 280 CPU-minutes with the fifth corner and the new
+       offset runs.
+     - schedule
+     - The code-1111 offsets come from the code-0000 samples, four steps
+       around each first trip point. The offset search reads the latch 0.45 ns
+       after the strobe with a 50 ps step limit, 20 s a sample against 54 s.
+       CI took RUN_Z1.
+     - design notes, Run time.
+   * - Z2
+     - ff_hot was measured with typical passives, and the locked corner has
+       bcs ones.
+     - risks trim_span
+     - The duty and offset benches ran at the locked ff_hot first (11.71
+       points, 3.01 mV). The delayed path's restoring stage now trips against
+       a copy of the bias, which narrows the span's spread to RUN_Z2 points,
+       and the reset at code 1111 grew by 86 to 125 ps at the slow corners.
+     - duty bench at every corner (RUNNAME).
+   * - Z3
+     - A deck cannot judge the offset at a code that a command chooses.
+     - blocks judging at the frozen code
+     - Each offset sample is bisected at codes 0000 and 1111 at all five
+       corners, and the bench prints the shift. Its rms is in the design notes.
+     - offset bench (RUNNAME).
+   * - Z4
+     - The 31-slice calibration deck cannot take its input through one T/H.
+     - risks the model's runs
+     - Open. Its sources still sit at the input common mode, in
+       signoff/pending (calibration_held_common_mode).
+     - none yet.
+   * - Z5
+     - A bound on each tap is the wrong figure for the thresholds.
+     - risks the ladder row
+     - The project row bounds the differential threshold t(k) - t(32 - k) at
+       the strobe against its DC value, 2.5 mV at every corner.
+     - front_end bench, row threshold_error_at_strobe (RUNNAME).

@@ -203,6 +203,33 @@ With ff devices at 1.08 V and 125 C the converter misses offset_sigma, 3.23 agai
 
 **Taller dummies shorted the loads.** Widening the Miller dummies to 30 um in two fingers made them 3 um taller, and their strap landed on the VDD end of the preamplifier loads (LVS). Three fingers of 10 um keep the old height.
 
+**The slice drawn again for matching.** The comparator pair XMC1 and XMC2 is now ABBA on single fingers with a dummy finger at each end, both latch rows carry end dummies, and the two gain-setting loads lie side by side at the left edge, each as two 43 um halves in series folded ABBA, with the IP and IM heads at the pair's height. The latch tracks cross on the axis, TS rises up the axis in Metal4, the quad's output columns are equal in length, and NoMetFiller covers the quad, the pair, the latch and the loads. All sizes stand in one table at the top of the script. The cell grew from 25.40 by 87.58 um to 32.00 by 82.63 um. `scripts/pair_balance.py` prints the balance of every matched pair from Magic's extraction, in fF of wiring capacitance:
+
+| Pair or line | Old drawing | New drawing |
+|---|---|---|
+| XP / XM | 5.674 / 5.720 | 6.491 / 6.470 |
+| IP / IM | 5.887 / 5.894 | 5.710 / 5.718 |
+| PP / PN | 17.052 / 16.760 | 17.502 / 17.542 |
+| INP / INN | 12.171 / 12.807 | 13.098 / 13.291 |
+| PW onto XP / XM | 0.173 / 0.101 | 0.148 / 0.153 |
+| LT onto XP / XM | 0.296 / 0.369 | 0.337 / 0.336 |
+| TS onto XP / XM | 0.083 / 0.119 | 0.062 / 0.108 |
+| CLKC onto XP / XM | 0.041 / 0.052 | 0.038 / 0.051 |
+
+With no mismatch at ss_hot the offset bench reads +1.83 and +1.20 mV at codes 0000 and 1111 on the new drawing against +2.11 and +1.73 mV on the schematic, so most of the schematic's own offset there is not the layout's. With 30 samples at ss_hot the new drawing gave 2.64 and 3.33 mV against 2.48 and 3.12 mV on the old one with the same schematic. The device order of the two extractions differs, so the samples draw different mismatch, and a 30-sample sigma scatters by about 13 %. The slice's own falling decision at ss_hot is 567 ps against 554 ps on the old drawing (slice configuration, Magic's netlist). TS still couples 0.046 fF more onto XM than onto XP, where its Metal3 passes over XM's Metal2 step at the crossing.
+
+**Fill exclusion that Magic reads as wiring.** The kit's fill exclusion on datatype 23 of each layer broke the extracted slice: the gates of the pair and the quad floated and LVS counted 54 NMOS against 30. Magic's IHP technology reads 1/23 and 8/23 to 134/23 as obstructions in the active and metal planes, and they remove the wiring they are painted over. Only NoMetFiller (160/0) is drawn, over the metals, and the Activ and GatPoly fill is not excluded.
+
+**Loads at one edge.** With both gain loads at the left edge and their heads at the top, IP and IM carried about 12 fF of wiring against 5.9 fF before, and the slice decided a 12.5 mV input after a full-scale opposite sample wrong at tt and ss_hot (slice decision deck). The longer columns slowed the input stage's recovery, so the previous decision stayed in. The loads are now folded in halves with their heads at the pair's height, and IP and IM carry 5.7 fF each.
+
+**Output tracks side by side.** With both loads at the left, IM's track runs the width of the pair beside IP's. At 1 um apart they coupled 1.48 fF, and at 3 um 0.55 fF. A VSS line over the load group left only IM beside a supply, 4.03 against 3.29 fF, so the VSS lines are mirrored at 9.9 um either side of the axis and the load columns at 7 um. The tail line now runs between the two tracks (1.136 and 1.140 fF onto IP and IM).
+
+**XP heavier than XM.** XP's Metal1 path across the axis saw more substrate and well than XM's short Metal2 step, 0.33 fF in all. Extracting the layout in pieces showed it. XM's lower run now starts 3.2 um beyond the core, which brought the no-mismatch offset 0.56 mV closer to the schematic at code 0000 and 0.81 mV at code 1111, at the cost of 0.29 fF more between XP and XM.
+
+**DRC and LVS on the way.** A wide supply tap whose Metal1 stops 160 nm inside its diffusion left the nwell and every PMOS source off VDD, so the supply wires now start 200 nm inside each rail. A stacked via at the tail resistor's head shorted TAIL to PP's gate line, and the resistor moved 0.7 um down. A Metal2 jog raised by 0.6 um shorted the preamp tails' sources to the load outputs and went back. Four load halves at 2.4 um pitch left pSD and EXTBlock notches at their heads, so one pSD, one EXTBlock and one SalBlock rectangle cover the group.
+
+**Junctions of the Miller dummies.** Magic gives a device whose drain and source are one net the diffusion of the whole strap that joins them. XNM1 and XNM3 got 21.55 um2 and 217 um each against 14.4 um2 and 82.9 um drawn. scripts/merge_fingers.py now gives such a device the strips its fingers draw, and a test holds it. On that netlist the held share stays within 3 % at every corner (front_end bench, SHARE_RUN), so the dummies keep their 30 um.
+
 ## Run time
 
 The levers of the plan were first measured on 20 ns of the ramp deck at tt (the first cut's window), by the number of time points, which does not depend on the load of the machine. The base options took 1,310 time points, of which 311 were rejected. A relative tolerance of 2e-3 took 1,007 and gave the same 128 codes of the sine at tt as the default (two whole sine runs side by side, 35 against 42 minutes). A charge tolerance of 1 pC took 587 but moved the D edges by 30 ps and changed one code of the window, so it was not taken. trtol of 15, abstol of 0.1 nA and vntol of 10 uV left the count unchanged. The over-range of the ramp went from 3 to 1.5 LSB at each end, 140 samples against 152. The comparator lost one transistor with its new reset pulse, and moving its clock phases into clock_gen would change its ports, so that lever was left for later.
