@@ -29,18 +29,17 @@ XRP VDD PP VSS rppd w=2u l=20u b=0
 XRN VDD PN VSS rppd w=2u l=20u b=0
 
 * local clock
-* The edges that start the reset pulse are strong and the ones that open the latch switches
-* after the strobe are kept weak. While the switches stay closed the input pair still drives
-* the latch as it starts to regenerate, and that keeps the latch's own offset small.
+* CLKB and CLKD keep weak edges. While the latch switches stay closed after the strobe the
+* input pair still drives the latch as it starts to regenerate, which keeps the latch's own
+* offset small. Stronger edges here raised the offset sigma at ss_hot from 2.5 to 3.9 mV.
 XI1N CLKB CLKC VSS VSS sg13_lv_nmos w=1u l=0.13u
 XI1P CLKB CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u
 XI2N CLKD CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI2P CLKD CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * reset pulse timing
-* The pulse must end well before the strobe at code 1111, whose reset is only about 0.59 ns
-* at ss_hot. The four stages from CLKC to E2 are sized so that it lasts about 0.31 ns there,
-* which leaves the input stage 0.28 ns to build its gain.
+* The pulse lasts about 0.43 ns at ss_hot, where the reset at code 1111 is about 0.75 ns, so
+* the input stage keeps a gain window before the strobe at every code. XI3P and XI4N end it.
 XI3N E1 CLKD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI3P E1 CLKD VDD VDD sg13_lv_pmos w=2u l=0.13u
 XI4N E2 E1 VSS VSS sg13_lv_nmos w=1u l=0.13u

@@ -390,15 +390,15 @@ or in a long run, and *schedule* means CI time.
        window at code 1111 is 161 ps where it was none. The offset bench
        bisects every sample at codes 0000 and 1111 and prints the shift, and
        the project row offset_sigma_code_1111 holds the code-1111 sigma at
-       all five corners. At ss_hot it reads RUN_Y2 and stays in pending with
+       all five corners. At ss_hot it reads 3.40 mV (2.60 mV at code 0000) and stays in pending with
        the attempts listed in the design notes.
-     - offset bench, rows offset_sigma and offset_sigma_code_1111 (RUNNAME).
+     - offset bench, rows offset_sigma and offset_sigma_code_1111 (clean-clone CI run of d4ddfb1).
    * - Y3
      - The offset misses its limit with ff devices at 1.08 V and 125 C.
      - blocks offset_sigma
      - The locked limits carry ff_hot for every row. With the shorter pulse
-       the offset there reads RUN_Y3 on the extracted slice.
-     - every row at ff_hot (RUNNAME).
+       the offset there reads 2.74 mV at ff_hot and 2.81 mV at the crossing with typical passives on the extracted slice.
+     - every row at ff_hot (clean-clone CI run of d4ddfb1).
    * - Y4
      - The held-share row is measured at three quarters of full scale, and its
        figure also carries the T/H's gain and pedestal.
@@ -410,9 +410,9 @@ or in a long run, and *schedule* means CI time.
        off by a fifth of an LSB at ss_hot.
      - risks ENOB near Nyquist
      - Fifteen cap_cmim capacitors across the tap pairs T(32 - k) and T(k).
-       The largest threshold error at the strobe is RUN_Y5, against 3.8 mV
+       The largest threshold error at the strobe is 1.32 mV at ss_hot, against 3.8 mV
        before, and the ladder's comment says how it settles.
-     - front_end bench, row threshold_error_at_strobe (RUNNAME).
+     - front_end bench, row threshold_error_at_strobe (clean-clone CI run of d4ddfb1).
    * - Y6
      - The slice benches feed the slice from ideal sources instead of the
        track-and-hold and the bank.
@@ -426,7 +426,7 @@ or in a long run, and *schedule* means CI time.
        deck keeps its source too. Both stand in signoff/pending
        (real_chain_slice_benches), and the track_hold bench still has fixed
        drains.
-     - offset bench (RUNNAME).
+     - offset bench (clean-clone CI run of d4ddfb1).
    * - Y7
      - Seven mutations of the calibration code pass the tests.
      - risks every model row
@@ -472,8 +472,8 @@ or in a long run, and *schedule* means CI time.
      - risks held_share
      - merge_fingers gives a device whose drain and source are one net the
        diffusion its fingers draw, with a test on such a device. On that
-       netlist the held share reads RUN_Y13, so the dummies keep 30 um.
-     - tests/test_merge_fingers.py; front_end bench (RUNNAME).
+       netlist the held share reads 0.10 to 2.30 % over the five corners, so the dummies keep 30 um.
+     - tests/test_merge_fingers.py; front_end bench (clean-clone CI run of d4ddfb1).
    * - Y14
      - The slice has no fill and no fill exclusion.
      - risks matching after chip fill
@@ -494,7 +494,7 @@ or in a long run, and *schedule* means CI time.
      - The code-1111 offsets come from the code-0000 samples, four steps
        around each first trip point. The offset search reads the latch 0.45 ns
        after the strobe with a 50 ps step limit, 20 s a sample against 54 s.
-       CI took RUN_Z1.
+       CI took 2,713 s of wall time and about 310 CPU-minutes, over both aims.
      - design notes, Run time.
    * - Z2
      - ff_hot was measured with typical passives, and the locked corner has
@@ -502,15 +502,15 @@ or in a long run, and *schedule* means CI time.
      - risks trim_span
      - The duty and offset benches ran at the locked ff_hot first (11.71
        points, 3.01 mV). The delayed path's restoring stage now trips against
-       a copy of the bias, which narrows the span's spread to RUN_Z2 points,
+       a copy of the bias, which narrows the span's spread to 12.10 to 15.25 points,
        and the reset at code 1111 grew by 86 to 125 ps at the slow corners.
-     - duty bench at every corner (RUNNAME).
+     - duty bench at every corner (clean-clone CI run of d4ddfb1).
    * - Z3
      - A deck cannot judge the offset at a code that a command chooses.
      - blocks judging at the frozen code
      - Each offset sample is bisected at codes 0000 and 1111 at all five
        corners, and the bench prints the shift. Its rms is in the design notes.
-     - offset bench (RUNNAME).
+     - offset bench (clean-clone CI run of d4ddfb1).
    * - Z4
      - The 31-slice calibration deck cannot take its input through one T/H.
      - risks the model's runs
@@ -522,4 +522,4 @@ or in a long run, and *schedule* means CI time.
      - risks the ladder row
      - The project row bounds the differential threshold t(k) - t(32 - k) at
        the strobe against its DC value, 2.5 mV at every corner.
-     - front_end bench, row threshold_error_at_strobe (RUNNAME).
+     - front_end bench, row threshold_error_at_strobe (clean-clone CI run of d4ddfb1).

@@ -2,7 +2,7 @@
 
 Touvane is a 5-bit, 500 MS/s flash ADC hard macro for the IF digitizer of an automotive radar, built on IHP SG13G2 with 1.2 V sg13_lv devices. It runs from 1.08 to 1.32 V and from -40 to 125 C. The full scale is 0.8 V peak-to-peak differential at 0.8 V common mode, so one LSB is 25 mV.
 
-The macro carries a production trim of the comparator clock's duty cycle. A duty-cycle correction cell delays the clock through a current-starved inverter whose cap_cmim loads are switched by a 4-bit code, and a NAND edge combiner merges the delayed and direct clocks so that only the end of the evaluation phase moves. Longer evaluation buys the latches regeneration time at low supply, until the reset phase grows too short.
+The macro carries a production trim of the comparator clock's duty cycle. A duty-cycle correction cell delays the clock through a current-starved inverter whose cap_cmim loads are switched by a 4-bit code, and a NAND edge combiner merges the delayed and direct clocks so that only the end of the evaluation phase moves. Longer evaluation buys the latches regeneration time at low supply, until the reset phase grows too short. The delayed path's restoring stage trips against a copy of the bias current, so that the 16 codes span between 12 and 16 points of duty cycle at every corner.
 
 ```
                                 ┌──────── slice x31 (drawn) ───────┐
@@ -17,9 +17,9 @@ The macro carries a production trim of the comparator clock's duty cycle. A duty
                                            └──── VBD ──────────────┘
 ```
 
-A bootstrapped CMOS track-and-hold holds the input on cap_cmim capacitors, and tracking starts as the dcc output rises, beside the CLKC tree. One rppd ladder of about 3.1 kohm from VREFN to VREFP gives symmetric taps, and slice k compares the held differential input with (k - 16) x 25 mV through a dual-pair preamplifier. Dummy devices on the preamplifier's opposite outputs cancel the drain overlap of its input devices, so that the preamplifier's settling does not leak back onto the floating hold nodes. Each comparator is a preamp-latch with a pMOS reset pulse that starts with CLKC falling, and a NAND SR latch. The SystemVerilog encoder votes out bubbles, addresses a quasi-gray ROM, registers the gray word on CLKD and converts it to offset binary on the next CLKD edge, so a sample reaches D about three periods after its hold edge.
+A bootstrapped CMOS track-and-hold holds the input on cap_cmim capacitors, and tracking starts as the dcc output rises, beside the CLKC tree. One rppd ladder of about 3.1 kohm from VREFN to VREFP gives symmetric taps, and fifteen cap_cmim capacitors, each across a pair of taps T(k) and T(32 - k), hold the differential thresholds against the preamplifiers' kicks. Slice k compares the held differential input with (k - 16) x 25 mV through a dual-pair preamplifier. Dummy devices on the preamplifier's opposite outputs cancel the drain overlap of its input devices, so that the preamplifier's settling does not leak back onto the floating hold nodes. Each comparator is a preamp-latch with a pMOS reset pulse that starts with CLKC falling and ends early enough to leave the input stage a gain window before the strobe at every trim code, and a NAND SR latch. The SystemVerilog encoder votes out bubbles, addresses a quasi-gray ROM, registers the gray word on CLKD and converts it to offset binary on the next CLKD edge, so a sample reaches D about three periods after its hold edge.
 
-Every block is a hand-written ngspice subcircuit in `cells/`. The preamplifier and comparator of one level form one drawn cell, `slice`, which `scripts/draw_slice.py` draws from the kit's PCells with its own wires (picture below, from that script). Every bench of the converter simulates the slice's extracted netlist, and its own configuration `signoff/slice.toml` holds DRC, LVS and its decision time on the extracted netlist. Every whole-converter bench runs the encoder RTL under ngspice's d_cosim with Icarus.
+Every block is a hand-written ngspice subcircuit in `cells/`. The preamplifier and comparator of one level form one drawn cell, `slice`, which `scripts/draw_slice.py` draws from the kit's PCells with its own wires (picture below, from that script). The drawing is laid out for matching: the preamplifier's input quad is common-centroid, the comparator pair is ABBA with a dummy finger at each end, the latch rows carry end dummies, the two gain loads are folded side by side, and the lines that switch run on the mirror axis or couple alike onto both latch nodes. Every bench of the converter simulates the slice's extracted netlist, and its own configuration `signoff/slice.toml` holds DRC, LVS and its decision time on the extracted netlist. Every whole-converter bench runs the encoder RTL under ngspice's d_cosim with Icarus.
 
 A real-number SystemVerilog model of the converter (`model/`) runs under Verilator with the encoder's RTL inside it. It takes its offsets, latch timing, memory, duty cycles, T/H transfer and a noise estimate from short transistor runs of the blocks at each corner (`touvane/calibrate.py`), and carries the records that are too long for transistors: 4096-sample spectra, 200 instances for DNL, and the tester's trim search over 16 codes (`touvane/trim.py`).
 
@@ -27,47 +27,49 @@ A real-number SystemVerilog model of the converter (`model/`) runs under Verilat
 
 ## Results
 
-The figures below are from the clean-clone run of `.ci/run` on commit 94d66be, on an 8-core machine, which took 1,649 s of wall time (`build/signoff/touvane/spec/table.md` and `build/signoff/slice/spec/table.md` of that run). Both configurations signed off: the last lines were SIGNOFF PASS for the converter and for the slice, with every planted fault caught. In every converter bench the slices are the extracted netlist of the drawn slice with its fingers merged, and the track-and-hold, ladder, bias and clock blocks are their schematics with estimated wire loads. signoff writes "met on the schematic" for such a mixed run. The slice's own row is on Magic's extracted netlist alone. The model's figures come from the real-number model, calibrated at each corner by short runs of those same transistor netlists.
+The figures below are from the clean-clone run of `.ci/run` on commit d4ddfb1, on an 8-core machine, which took 2,713 s of wall time (`build/signoff/touvane/spec/table.md` and `build/signoff/slice/spec/table.md` of that run). The slice's configuration signed off with SIGNOFF PASS. The converter's ended in SIGNOFF OPEN, because one project row, the offset at code 1111, misses at ss_hot and stands in `signoff/pending`; every row of the specification was met and every planted fault was caught. In every converter bench the slices are the extracted netlist of the drawn slice with its fingers merged, and the track-and-hold, ladder, bias and clock blocks are their schematics with estimated wire loads. signoff writes "met on the schematic" for such a mixed run. The slice's own row is on Magic's extracted netlist alone. The model's figures come from the real-number model, calibrated at each corner by short runs of those same transistor netlists. The five corners are tt, ss_hot, ss_cold, ff_cold and ff_hot (ff devices, 1.08 V, 125 C, bcs passives).
 
 | Row of the specification | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Offset sigma of preamp plus latch at 1.08 V | at most 3 mV | 2.67 mV | ss_hot, 30 samples | transistors |
-| Decision time at the trimmed code, 12.5 mV | at most 700 ps | 472 ps | ss_hot, code 0000 | transistors, code from the model's search |
-| Decision time of the extracted slice alone | at most 700 ps | 527.5 ps | ss_hot | transistors, slice configuration |
-| Trim span over the 16 codes | at least 12 points | 13.26 points | ff_cold | transistors |
-| Smallest step between adjacent codes | at least 0 points | 0.44 points | ss_hot | transistors |
-| Duty cycle at code 0000 | 48 to 52 % | 51.41 % | ff_cold | transistors |
+| Offset sigma of preamp plus latch at 1.08 V | at most 3 mV | 2.74 mV | ff_hot, 30 samples | transistors |
+| Decision time at the trimmed code, 12.5 mV | at most 700 ps | 473 ps | ss_hot, code 0000 | transistors, code from the model's search |
+| Decision time of the extracted slice alone | at most 700 ps | 567 ps | ss_hot | transistors, slice configuration |
+| Trim span over the 16 codes | at least 12 points | 12.10 points | ff_hot | transistors |
+| Smallest step between adjacent codes | at least 0 points | 0.51 points | ff_hot | transistors |
+| Duty cycle at code 0000 | 48 to 52 % | 51.71 % | ff_cold | transistors |
 | Missing codes on the slow ramp | 0 | 0 | every corner | transistors |
-| Largest code error on the slow ramp | at most 1 LSB | 1 LSB | every corner | transistors |
-| Power from 1.2 V, ladder in, encoder out | at most 24 mW | 15.00 mW | tt | transistors |
-| ENOB of the transistors, 128 samples, -1 dBFS | at least 4.3 bits | 4.72 bits | tt | transistors |
-| Model against transistor SNDR | at most 1.5 dB | 0.10 dB | tt | model and transistors |
-| ENOB on the model after trim | at least 4.3 bits | 4.61 bits | ff_cold, first draw | model |
-| ENOB on the model after trim, stretch | at least 4.6 bits | 4.61 bits | ff_cold, first draw | model |
-| DNL yield of 200 model instances at 1.08 V | at least 95 % | 96.5 % | ss_hot, second draw | model |
-| Encoder bench around the model, failures | 0 | 0 of 30,805 checks | | RTL |
-| Unknown output bits after reset in Icarus | 0 | 0 of 160 | | RTL |
+| Largest code error on the slow ramp | at most 1 LSB | 1 LSB | every corner but ss_hot | transistors |
+| Power from 1.2 V, ladder in, encoder out | at most 24 mW | 15.28 mW | tt | transistors |
+| ENOB of the transistors, 128 samples, -1 dBFS | at least 4.3 bits | 4.75 bits | tt | transistors |
+| Model against transistor SNDR | at most 1.5 dB | 0.26 dB | tt | model and transistors |
+| ENOB on the model after trim | at least 4.3 bits | 4.55 bits | ss_hot, second draw | model |
+| ENOB on the model after trim, stretch | at least 4.6 bits | 4.55 bits, missed | ss_hot, second draw | model |
+| DNL yield of 200 model instances at 1.08 V | at least 95 % | 100 % | every corner and draw | model |
+| Encoder bench around the model, failures | 0 | 0 | | RTL |
+| Unknown output bits after reset in Icarus | 0 | 0 | | RTL |
 | Routing and antenna violations, stock flow | 0 | 0 | | flow |
 | Setup slack at slow and fast corners, 5 % derate | at least 0 ns | 0.109 ns | | flow |
 | Hold slack at slow and fast corners, 5 % derate | at least 0 ns | 0.116 ns | | flow |
-| Strobe after the hold edge (project's own) | at least 900 ps | 1157 ps | ff_cold | transistors |
-| Move of a stored decision in reset (project's own) | at most 120 mV | 2.24 mV | ff_cold | transistors |
+| Strobe after the hold edge (project's own) | at least 900 ps | 1162 ps | ff_cold | transistors |
+| Move of a stored decision in reset (project's own) | at most 120 mV | 2.23 mV | ff_cold | transistors |
 | 12.5 mV after full scale at code 1111 (project's own) | 0 wrong | 0 | every corner | transistors |
-| Share of the previous sample at the strobe (project's own) | at most 3 % | 2.13 % | ss_hot | transistors |
+| Share of the previous sample at the strobe (project's own) | at most 3 % | 2.30 % | ss_hot | transistors |
+| Offset sigma at code 1111 (project's own) | at most 3 mV | 3.40 mV, missed | ss_hot, 30 samples | transistors |
+| Threshold error at the strobe (project's own) | at most 2.5 mV | 1.32 mV | ss_hot | transistors |
 
-The tester's search chose code 0000 at every corner. Its model SNDR differs by less than 0.01 dB between the 16 codes at every corner, because the latches resolve well inside the shortest evaluation phase and the memory does not fall with a longer reset, so the tie goes to the lower code (design notes, Model and its calibration). The transistor sine run converted a 238.28 MHz tone at 30.19 dB SNDR, with a fitted amplitude of 14.04 LSB against 14.26 LSB at -1 dBFS, and the model gave 30.29 dB for the same tone. The slow ramp's first, middle and last transitions lay at -379.6, -4.6 and +376.6 mV at tt and ff_cold, and at -373.4, +1.6 and +370.4 mV at ss_hot, read halfway between samples 6.25 mV apart, so every one lies within a quarter LSB of its place. At every corner the ramp's first code was 0 and its last 31, with no wrap. The whole-converter runs now take a larger time step than before (design notes, Run time). At the tighter setting of the earlier CI runs the same ramp read -385.9 and +382.9 mV at ff_cold, beyond a quarter LSB, and we have not settled which setting is nearer the truth there.
+The offset bench takes its input through the track-and-hold, clocks the slice from clock_gen and bisects each mismatch sample at codes 0000 and 1111. Its sigma at code 0000 is 2.14, 2.60, 1.98, 1.99 and 2.74 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot, and at code 1111 2.28, 3.40, 2.17, 2.06 and 2.85 mV. The tester's search chose code 0000 at every corner. Its model SNDR differs by less than 0.01 dB between the 16 codes, because the model still gives every code the same memory, so the tie goes to the lower code (design notes, Model and its calibration). The transistor sine run converted a 238.28 MHz tone at 30.33 dB SNDR, with a fitted amplitude of 14.14 LSB against 14.26 LSB at -1 dBFS, and the model gave 30.07 dB for the same tone. The slow ramp's first, middle and last transitions lay at -379.6, +1.6 and +376.6 mV at tt and ff_cold, at -373.4, +1.6 and +376.6 mV at ss_hot and ss_cold, and at -367.1, +1.6 and +370.4 mV at ff_hot, read halfway between samples 6.25 mV apart. At ff_hot the end transitions therefore lie up to 8 mV inside their places, beyond a quarter LSB, and this is open. At every corner the ramp's first code was 0 and its last 31, with no wrap.
 
-CI aims at 30 minutes and took 27.5 in that run, with 181 CPU-minutes of user time. The sine of 18.5 minutes and the four ramps of 11 to 15 minutes are its longest runs, and the model's commands take about 63 CPU-minutes (design notes, Run time). A second clean-clone run, on commit c55cac5, whose circuits, decks and code are those of 94d66be, printed every figure the same but took 2,136 s with 236 CPU-minutes, because every run took about 30 % more CPU time on the same machine. The 30-minute aim therefore holds only in the faster of the two runs. The earlier clean-clone runs on commits 4c1bbd6 and dbb5a23 printed the figures of the tighter setting in 2,577 and 2,646 s.
+CI aims at 30 minutes and took 45.2 in that run. From the time stamps of their run folders the converter's benches took about 310 CPU-minutes, of which the five ramps took 119, the ten model runs 70, the 150 offset samples 47, the ten dnl runs 24 and the sine 23 (design notes, Run time). The ramps now run at a trtol of 2, because two of them ended early at 7 with the new ladder and dcc. The aim of 200 CPU-minutes, which a machine of 2 cores would need to finish CI within its limit, is not met.
 
-One case outside CI's corners is open and stands in `signoff/pending`. With ff devices at 1.08 V and 125 C, a crossing that `make crossings` runs, 30 offset samples give a sigma of 3.23 mV against the limit of 3 mV, because the preamplifier's gain falls to about 1.6 at 125 C (design notes, Crossings).
+The open items stand in `signoff/pending`: the offset at code 1111 at ss_hot, with three recorded attempts, and at the crossings ff_hot_low and fs_hot, the end transitions at ff_hot, the drawn trim cell, the model's terms per code, one tester procedure for both benches, the memory and decision decks through the track-and-hold, the calibration deck at the held common mode, the held share at full scale, the calibration and deck-reader tests, the model figure for the T/H driver fault, the T/H's operating area, and the slice's fill exclusion for Activ and GatPoly.
 
 ## Use
 
-A coherent -1 dBFS tone at 240.85 MHz converted by the model at the typical corner. The command first runs the short transistor decks that calibrate the model (the 31 offsets, the front end, the noise, the duty cycles and the latch timing at the tester's condition and at tt), lets the tester's search choose the trim code, and then prints the 4096 codes with their SNDR and ENOB. It took 5 minutes on one core with the slice's extraction (4.75 bits at code 0000):
+A coherent -1 dBFS tone at 240.85 MHz converted by the model at the typical corner. The command first runs the short transistor decks that calibrate the model (the 31 offsets, the front end, the noise, the duty cycles and the latch timing at the tester's condition and at tt), lets the tester's search choose the trim code, and then prints the 4096 codes with their SNDR and ENOB. It took 6.1 minutes on one core with the slice's extraction, on commit d4ddfb1 (4.74 bits at code 0000):
 
     make convert
 
-The whole converter in transistors on a 238.28 MHz tone, 128 codes with their SNDR and fitted amplitude, is the second way. It took 18.5 minutes on one core of the loaded CI machine, with the model's calibration beside it:
+The whole converter in transistors on a 238.28 MHz tone, 128 codes with their SNDR and fitted amplitude, is the second way. It took 23.4 minutes on one core of the loaded machine in the CI run of d4ddfb1, with the model's calibration beside it:
 
     make convert-transistors
 
@@ -75,7 +77,7 @@ The tests, pytest on the measurement code and then `signoff run` whole on each c
 
     make test
 
-`make logic` and `make flow` run the encoder's logic bench and reset test, and its pass through the stock OpenROAD flow, as signoff does. `make datasheet RUN=build/signoff/touvane` draws the datasheet's plots and its table of rows from a finished sign-off run into `doc/plots/`. Two longer sweeps stay outside CI, and their results are kept in `doc/design_notes.md`. `make -k -j4 crossings` runs the short benches of every block at the crossings that the four corners leave out (configuration `signoff/crossings/touvane.toml`), and `make -j4 sine-corners` runs the transistor sine near Nyquist at ss_hot, ss_cold and ff_cold and an 11.7 MHz tone at tt.
+`make logic` and `make flow` run the encoder's logic bench and reset test, and its pass through the stock OpenROAD flow, as signoff does. `make datasheet RUN=build/signoff/touvane` draws the datasheet's plots and its table of rows from a finished sign-off run into `doc/plots/`. Two longer sweeps stay outside CI, and their results are kept in `doc/design_notes.md`. `make -k -j4 crossings` runs the short benches of every block at the crossings that the five corners leave out (configuration `signoff/crossings/touvane.toml`), and `make -j4 sine-corners` runs the transistor sine near Nyquist at ss_hot, ss_cold and ff_cold and an 11.7 MHz tone at tt.
 
 All of them need the tools of this machine's image: ngspice 45 with d_cosim, Icarus Verilog, Verilator, KLayout with its Python, Magic, OpenROAD with the stock flow under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, pytest and Matplotlib, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 

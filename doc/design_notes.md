@@ -31,11 +31,13 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Operating point of the memory deck at ss_cold.** With the clock generator and 31 comparators on CLKC, the operating point diverged at ss_cold once the ladder went to 3.1 kohm, and the failed point left the threshold unset. A 1 Tohm shunt on every node gives the floating nodes a DC path, as in the converter fixture, and the figures at the other corners did not move.
 
-**A reset pulse that outlasted the reset.** The offset bench now clocks the slice with clock_gen at codes 0000 and 1111 and takes its input through the track-and-hold (Offset bench below). At ss_hot the reset pulse PW lasted 596 ps from CLKC falling, while CLKC stayed low for 872 ps at code 0000 and 592 ps at code 1111. The input stage therefore had 276 ps to build its gain before the strobe at code 0000 and none at code 1111, and 27 of 30 searches at code 1111 ran off their 4 mV window. The sigma read 2.89 mV at code 0000 and 6.96 mV at code 1111 (30 samples, drawing of ca005be). The pulse is four gates long (CLKB, the local CLKD, E1, E2), and its last two stages were slow by design. Widening XI3P from 0.5 to 2 um, XI4N from 0.5 to 1 um and XPP2 from 1 to 2 um cut it to 426 ps, which leaves 446 ps at code 0000 and 161 ps at code 1111.
+**A reset pulse that outlasted the reset.** The offset bench now clocks the slice with clock_gen at codes 0000 and 1111 and takes its input through the track-and-hold (Offset bench below). At ss_hot the reset pulse PW lasted 596 ps from CLKC falling, while CLKC stayed low for 872 ps at code 0000 and 592 ps at code 1111. The input stage therefore had 276 ps to build its gain before the strobe at code 0000 and none at code 1111, and 27 of 30 searches at code 1111 ran off their 4 mV window. The sigma read 2.89 mV at code 0000 and 6.96 mV at code 1111 (30 samples, drawing of ca005be). The pulse is four gates long (CLKB, the local CLKD, E1, E2), and its last two stages were slow by design. Widening XI3P from 0.5 to 2 um, XI4N from 0.5 to 1 um and XPP2 from 1 to 2 um cut it to 426 ps, which leaves 446 ps at code 0000 and 161 ps at code 1111 with the dcc of ca005be. With the dcc's new restoring stage the reset at code 1111 at ss_hot is 749 ps (memory bench), which leaves about 320 ps.
 
 **Strong local clock edges that raised the offset.** A first cut of the shorter pulse also widened the two local clock inverters XI1 and XI2, and the pulse fell to 307 ps. The sigma then rose to 3.90 mV at code 0000 and 5.63 mV at code 1111 at ss_hot, and to 4.37 and 4.76 mV at ff_hot. Ten mismatch samples with only one group of devices drawn each showed where it came from: the strong reset devices XA1, XA2 and XEQ gave 4.07 mV at code 0000 and 8.41 mV at code 1111, the latch NMOS 2.41 and 7.44 mV, the preamplifier 1.94 mV, the latch PMOS 1.51 mV, the comparator pair 1.28 mV, and the latch switches, the SR inputs, the T/H, the clocks and the ladder less than 0.3 mV each. The fast CLKD edges opened the latch switches XW1 and XW2 right at the strobe, so the input pair stopped driving the latch just as it began to regenerate, and closed them before the reset devices had pulled the latch nodes up. Making the opening edge slow again brought the samples with the largest offsets back to within 0.2 mV of the no-mismatch offset at code 0000, but the 30-sample sigma still read 3.40 and 5.29 mV. With both edges as slow as before and only the pulse's last two stages widened, it fell to 2.48 and 3.12 mV.
 
-**Code 1111 at ss_hot.** With the pulse of 426 ps the 30-sample sigma is 2.07, 2.48, 1.98, 1.96 and 2.54 mV at code 0000 and 2.15, 3.12, 2.11, 2.01 and 2.83 mV at code 1111 at tt, ss_hot, ss_cold, ff_cold and ff_hot (offset bench on the drawing of ca005be with the new sizes in its netlist). A still shorter pulse did not move code 1111 at ss_hot: XI3P of 3 um with XI4N of 1.5 um gave 3.06 mV, and XI3P of 4 um with XI4N of 2 um and XPP2 of 3 um also 3.06 mV. A pulse that ends at a fixed time after the rising CLK edge, from a line that clock_gen drives to every slice, keeps the window the same at every code (251 and 274 ps at ss_hot). Its prototype, built with the fast closing edge of the first cut, gave 3.84 and 4.50 mV at ss_hot and 5.17 and 5.03 mV at ff_hot (ten samples), and it was not tried again with the slow edges, because it adds a line to every slice. The code-1111 row stays in signoff/pending with its best figure.
+**Code 1111 at ss_hot.** With the pulse of 426 ps the 30-sample sigma is 2.07, 2.48, 1.98, 1.96 and 2.54 mV at code 0000 and 2.15, 3.12, 2.11, 2.01 and 2.83 mV at code 1111 at tt, ss_hot, ss_cold, ff_cold and ff_hot (offset bench on the drawing of ca005be with the new sizes in its netlist). A still shorter pulse did not move code 1111 at ss_hot: XI3P of 3 um with XI4N of 1.5 um gave 3.06 mV, and XI3P of 4 um with XI4N of 2 um and XPP2 of 3 um also 3.06 mV. A pulse that ends at a fixed time after the rising CLK edge, from a line that clock_gen drives to every slice, keeps the window the same at every code (251 and 274 ps at ss_hot). Its prototype, built with the fast closing edge of the first cut, gave 3.84 and 4.50 mV at ss_hot and 5.17 and 5.03 mV at ff_hot (ten samples), and it was not tried again with the slow edges, because it adds a line to every slice. With the new dcc's longer reset at code 1111 and the redrawn slice, code 1111 still reads 3.40 mV at ss_hot (clean-clone CI run of d4ddfb1), so the window alone does not set it, and we have not found what does. The code-1111 row stays in signoff/pending with its best figure.
+
+**Shift of each draw between the codes.** On the redrawn slice the offset of each of the 30 draws moves between codes 0000 and 1111 by 0.43, 1.22, 0.52, 0.37 and 0.48 mV rms at tt, ss_hot, ss_cold, ff_cold and ff_hot, and by at most 3.38 mV at ss_hot, where 4 of the 30 code-1111 searches left their 4 mV window and searched the whole 24 mV again (clean-clone CI run of d4ddfb1). The sigma at code 0000 is 2.14, 2.60, 1.98, 1.99 and 2.74 mV there, and at code 1111 2.28, 3.40, 2.17, 2.06 and 2.85 mV.
 
 **Offset bench through the real chain.** The offset deck took its input from an ideal source through 25 ohm onto 2.5 pF and clocked CLKC from one kit inverter. It now holds the input on the track-and-hold with clock_gen's TRK, clocks the slice from clock_gen at the code under test, takes its thresholds from the ladder, and carries the other 30 slices on the hold nodes, CLKC and VBN as one instance with m=30. On the slice of ca005be the sigma at ss_hot went from 2.67 mV (CI run of 94d66be) to 2.89 mV. The clock starts high, so that the T/H tracks the input at the operating point, and each step of the search reads the first decision. A step took 2.9 s at tt with trapezoidal integration and a 0.1 pC charge tolerance against 7.1 s with gear at reltol 1e-4, and the dynamic gmin stepping of each step's operating point takes about a third of it. Seven steps over 24 mV at code 0000 and four over 4 mV at code 1111, read 0.45 ns after the strobe with a 50 ps step limit, take about 20 s a sample on a loaded machine, against 54 s with eight and four steps read from Q at 2.5 ns. A 50 ps step limit gave the same trip points as 20 ps on the sample compared. Against eight and four steps read from Q, the trip points of the same 30 samples moved by 0.07 to 0.24 mV rms at four corners and by 0.75 mV rms at ss_hot, and no sigma moved by more than 0.04 mV.
 
@@ -115,6 +117,8 @@ The model (`model/`) is real-number SystemVerilog under Verilator with the encod
 
 **Names of the timing runs.** The tester's runs at 1.08 V and 27 C and the corner's runs at the frozen code wrote the same deck names, so the corner's runs overwrote the tester's logs. Each now carries its place in its name.
 
+**The stretch ENOB at ss_hot.** In the clean-clone CI run of d4ddfb1 the model's ENOB after trim read 4.57 and 4.55 bits on the two draws at ss_hot, below the 4.6-bit stretch row, which the run of 94d66be met at every corner (4.61 bits worst, at ff_cold). The other corners read 4.61 to 4.72 bits. That run changed the ladder, the dcc, the reset pulse and the slice's drawing at once, and the cause of the drop at ss_hot has not been traced. The stretch row gates nothing.
+
 **The noise estimate.** ngspice has no periodic noise analysis, so the model's noise is an estimate: the preamplifier's output noise from .noise in reset, referred to the input through its gain of about 2.1, with kT/C of 2.5 pF added. It gives 0.23 mV at tt, about a hundredth of an LSB, so the model's SNDR hardly depends on it.
 
 ## Encoder
@@ -187,6 +191,8 @@ The smallest span is 12.84 points, fast and hot at low supply, where the restori
 
 With ff devices at 1.08 V and 125 C the converter misses offset_sigma, 3.23 against 3 mV, and the case stands in signoff/pending. The offsets are at 1.08 V, those of CI from its run of 94d66be. The gains are the noise deck's preamplifier gain with no mismatch, run at 1.08 V and each temperature with the kit's corner and typical passives. At 125 C the preamplifier's gain is about 1.6 at every process, against the 2.2 of the architecture's offset budget, because gm/Id falls with temperature while the load's drop is held to 0.3 V, so the comparator's share of the offset grows by about a third. The ff and fs crossings then read more than ss_hot, and we have not separated the preamplifier's and the comparator's shares there. A larger comparator pair or a preamplifier with more gain at 125 C would both change the slice's drawing and its timing, and neither has been tried.
 
+**The crossings after the shorter reset pulse.** On the redrawn slice with the shorter reset pulse, through the offset bench's real chain, 30 samples give 2.81 mV at code 0000 and 3.08 mV at code 1111 with ff devices at 1.08 V and 125 C and typical passives, and 2.72 and 3.23 mV at fs, 1.08 V and 125 C (signoff sim of the offset bench on signoff/crossings/touvane.toml, commit 7eb3bd4). Code 0000 is now met at both crossings, against 3.23 and 2.95 mV before. Code 1111 misses at both, as at ss_hot, and both stand in signoff/pending. The other crossings and benches were not run again.
+
 ## Drawn slice
 
 **Wire load broke the reset.** The first drawing brought every gate down and every source and drain up into channels of Metal3 tracks joined by Metal4 verticals. It carried 28.3 fF on XM, 23.8 fF on XP and 13.8 fF on PW, and the extracted slice decided a 12.5 mV input wrong after an opposite full-scale sample at tt, ss_hot and ss_cold (slice decision deck). The 4.5 fF between XM and XP acts as a dynamic offset on a latch that regenerates from its reset level. The latch core is now drawn mirror-symmetric with XP and XM in Metal1 and Metal2 only, which leaves 5.65 and 5.91 fF, and the slice decides in 558 ps at ss_hot on the extracted netlist.
@@ -228,7 +234,7 @@ With no mismatch at ss_hot the offset bench reads +1.83 and +1.20 mV at codes 00
 
 **DRC and LVS on the way.** A wide supply tap whose Metal1 stops 160 nm inside its diffusion left the nwell and every PMOS source off VDD, so the supply wires now start 200 nm inside each rail. A stacked via at the tail resistor's head shorted TAIL to PP's gate line, and the resistor moved 0.7 um down. A Metal2 jog raised by 0.6 um shorted the preamp tails' sources to the load outputs and went back. Four load halves at 2.4 um pitch left pSD and EXTBlock notches at their heads, so one pSD, one EXTBlock and one SalBlock rectangle cover the group.
 
-**Junctions of the Miller dummies.** Magic gives a device whose drain and source are one net the diffusion of the whole strap that joins them. XNM1 and XNM3 got 21.55 um2 and 217 um each against 14.4 um2 and 82.9 um drawn. scripts/merge_fingers.py now gives such a device the strips its fingers draw, and a test holds it. On that netlist the held share stays within 3 % at every corner (front_end bench, SHARE_RUN), so the dummies keep their 30 um.
+**Junctions of the Miller dummies.** Magic gives a device whose drain and source are one net the diffusion of the whole strap that joins them. XNM1 and XNM3 got 21.55 um2 and 217 um each against 14.4 um2 and 82.9 um drawn. scripts/merge_fingers.py now gives such a device the strips its fingers draw, and a test holds it. On that netlist the held share stays within 3 % at every corner (front_end bench, 0.89, 2.30, 0.10, 0.46 and 1.58 % at tt, ss_hot, ss_cold, ff_cold and ff_hot in the clean-clone CI run of d4ddfb1), so the dummies keep their 30 um.
 
 ## Run time
 
@@ -319,3 +325,23 @@ The sine at tt did not run whole at 7. It ended in "timestep too small" at 78.9 
 Every bench's figures but those of the ramp and the sine came out as in the CI run of dbb5a23, except where the offset search ended one step apart, which moved the model's ENOB at ss_hot and ss_cold by at most 0.004 bits (values.csv of the two runs). The ramps and the sine moved as listed above. The aim of 20 minutes for the corners step is still missed. The sine and the ramps at ss_cold and ff_cold also take longer than the 12 minutes that it allows a single run, and the model commands at ss_cold and ff_cold take a third more than their budget. The levers tried so far are a relative tolerance of 2e-3, an over-range of 1.5 LSB, the merged slice, trtol 7, 4 and 2, a written start for the offset deck, and the offset deck at reltol 1e-3 with five steps. What is left would thin a record or change the comparator, which costs most of each time point.
 
 **The clean-clone run of commit c55cac5.** A second run, on the final commit of the same work, whose circuits, decks and code are those of 94d66be, took 2,136 s of wall time and 236 CPU-minutes, and every figure in values.csv came out the same. Each run took about 30 % more CPU time than in the run of 94d66be, the ramps 16.2 to 20.2 minutes, the sine 24.2 and the model commands 62 CPU-minutes against 44, and every core was busy until the 28th minute. The same work thus spans 27.5 to 35.6 minutes of wall time on this machine, and CI stays within 30 minutes only where it runs at the faster speed. Holding it there on the slower one needs about a quarter less CPU time.
+
+**Ramps that ended early at trtol 7.** With the ladder's capacitors, the dcc's new restoring stage and the shorter reset pulse, the ramp at a trtol of 7 ended in "timestep too small" at tt after 280.8 ns and at ff_cold after 228.7 ns, while ss_hot, ss_cold and ff_hot ran whole (sign-off run on the previous drawing with the new pulse in its netlist). At a trtol of 2, as the sine runs, tt and ff_cold ran whole and gave the same first, middle and last transitions as before. The ramps now run at 2, which costs about half as much again as 7.
+
+**The clean-clone run of commit d4ddfb1.** With the fifth corner, the offset bench through the real chain at codes 0000 and 1111, the redrawn slice and the ramps at a trtol of 2, `.ci/run` took 2,713 s of wall time on 8 cores, against the aim of 30 minutes. The slice's configuration signed off, and the converter's ended open on the code-1111 offset at ss_hot. The converter's rows took 2,399 s and its three planted faults 264 s. Each bench's runs took the following minutes, from the time stamps of their run folders, with every core busy for most of the run.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | Runs | Budget a run (architecture) |
+|---|---|---|---|---|---|---|---|
+| offset | 10.4 | 9.6 | 9.6 | 9.7 | 7.8 | 30 samples a corner, codes 0000 and 1111 | 0.2 min a sample |
+| decision | | 7.8 | | | | ss_hot only, with the tester's search | 4 min |
+| memory | 0.5 | 0.4 | 0.4 | 0.7 | 0.6 | 1 | 1 min |
+| front_end | 1.8 | 1.8 | 2.6 | 1.6 | 1.8 | 1 | none |
+| duty | 1.0 | 1.0 | 1.0 | 1.0 | 0.8 | 1 | 2 min |
+| ramp | 25.2 | 20.6 | 24.0 | 26.2 | 23.1 | 1 | 18 min |
+| agree | 23.4 | | | | | 1, with the model's calibration beside it | 22 min |
+| model | 14.4 | 11.8 | 17.5 | 13.8 | 12.0 | 2 draws a corner | 5 min |
+| dnl | 3.8 | 3.5 | 8.8 | 4.6 | 3.7 | 2 draws a corner, at 1.08 V | 2 min |
+| logic | 0.0 | | | | | 1 | 6 min with flow |
+| flow | 3.0 | | | | | 1 | |
+
+That is about 310 CPU-minutes, against the aim of 200. The five ramps take 119, the model runs 70 and the offset samples 47. The code-1111 offsets cost no samples of their own, only four search steps on each sample's own draw, and the offset search reads the latch 0.45 ns after the strobe, which took a sample from 54 to about 20 s. The ramps at a trtol of 2 and the model runs, which repeat their calibration at every corner and draw, are the levers left, and neither was changed in this run.
