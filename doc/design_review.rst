@@ -386,18 +386,20 @@ or in a long run, and *schedule* means CI time.
        and the offset sigma grows from 2.63 to 3.75 mV at ss_hot.
      - blocks offset_sigma on a trimmed die
      - The pulse's last two stages are wider, so it lasts 426 instead of
-       596 ps at ss_hot, and the latch switches keep their slow edges. The
-       window at code 1111 is 161 ps where it was none. The offset bench
+       596 ps at ss_hot, and the latch switches keep their slow edges. With
+       the dcc's new restoring stage the window at code 1111 at ss_hot is
+       about 320 ps, where it was none. The offset bench
        bisects every sample at codes 0000 and 1111 and prints the shift, and
        the project row offset_sigma_code_1111 holds the code-1111 sigma at
-       all five corners. At ss_hot it reads 3.40 mV (2.60 mV at code 0000) and stays in pending with
-       the attempts listed in the design notes.
+       all five corners. At ss_hot it reads 3.40 mV (2.60 mV at code 0000)
+       and stays in pending with the attempts listed in the design notes.
      - offset bench, rows offset_sigma and offset_sigma_code_1111 (clean-clone CI run of d4ddfb1).
    * - Y3
      - The offset misses its limit with ff devices at 1.08 V and 125 C.
      - blocks offset_sigma
      - The locked limits carry ff_hot for every row. With the shorter pulse
-       the offset there reads 2.74 mV at ff_hot and 2.81 mV at the crossing with typical passives on the extracted slice.
+       the offset there reads 2.74 mV at ff_hot and 2.81 mV at the crossing
+       with typical passives, on the extracted slice.
      - every row at ff_hot (clean-clone CI run of d4ddfb1).
    * - Y4
      - The held-share row is measured at three quarters of full scale, and its

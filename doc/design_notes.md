@@ -33,9 +33,9 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **A reset pulse that outlasted the reset.** The offset bench now clocks the slice with clock_gen at codes 0000 and 1111 and takes its input through the track-and-hold (Offset bench below). At ss_hot the reset pulse PW lasted 596 ps from CLKC falling, while CLKC stayed low for 872 ps at code 0000 and 592 ps at code 1111. The input stage therefore had 276 ps to build its gain before the strobe at code 0000 and none at code 1111, and 27 of 30 searches at code 1111 ran off their 4 mV window. The sigma read 2.89 mV at code 0000 and 6.96 mV at code 1111 (30 samples, drawing of ca005be). The pulse is four gates long (CLKB, the local CLKD, E1, E2), and its last two stages were slow by design. Widening XI3P from 0.5 to 2 um, XI4N from 0.5 to 1 um and XPP2 from 1 to 2 um cut it to 426 ps, which leaves 446 ps at code 0000 and 161 ps at code 1111 with the dcc of ca005be. With the dcc's new restoring stage the reset at code 1111 at ss_hot is 749 ps (memory bench), which leaves about 320 ps.
 
-**Strong local clock edges that raised the offset.** A first cut of the shorter pulse also widened the two local clock inverters XI1 and XI2, and the pulse fell to 307 ps. The sigma then rose to 3.90 mV at code 0000 and 5.63 mV at code 1111 at ss_hot, and to 4.37 and 4.76 mV at ff_hot. Ten mismatch samples with only one group of devices drawn each showed where it came from: the strong reset devices XA1, XA2 and XEQ gave 4.07 mV at code 0000 and 8.41 mV at code 1111, the latch NMOS 2.41 and 7.44 mV, the preamplifier 1.94 mV, the latch PMOS 1.51 mV, the comparator pair 1.28 mV, and the latch switches, the SR inputs, the T/H, the clocks and the ladder less than 0.3 mV each. The fast CLKD edges opened the latch switches XW1 and XW2 right at the strobe, so the input pair stopped driving the latch just as it began to regenerate, and closed them before the reset devices had pulled the latch nodes up. Making the opening edge slow again brought the samples with the largest offsets back to within 0.2 mV of the no-mismatch offset at code 0000, but the 30-sample sigma still read 3.40 and 5.29 mV. With both edges as slow as before and only the pulse's last two stages widened, it fell to 2.48 and 3.12 mV.
+**Strong local clock edges that raised the offset.** A first cut of the shorter pulse also widened the two local clock inverters XI1 and XI2, and the pulse fell to 307 ps. The sigma then rose to 3.90 mV at code 0000 and 5.63 mV at code 1111 at ss_hot, and to 4.37 and 4.76 mV at ff_hot. Ten mismatch samples with only one group of devices drawn each showed where it came from: the strong reset devices XA1, XA2 and XEQ gave 4.07 mV at code 0000 and 8.41 mV at code 1111, the latch NMOS 2.41 and 7.44 mV, the preamplifier 1.94 mV, the latch PMOS 1.51 mV, the comparator pair 1.28 mV, and the latch switches, the SR inputs, the T/H, the clocks and the ladder less than 0.3 mV each. The fast CLKD edges opened the latch switches XW1 and XW2 right at the strobe, so the input pair stopped driving the latch just as it began to regenerate, and closed them before the reset devices had pulled the latch nodes up. Making the opening edge slow again brought the samples with the largest offsets back to within 0.2 mV of the no-mismatch offset at code 0000, but the 30-sample sigma still read 3.40 and 5.29 mV. With both edges as slow as before and only the pulse's last two stages widened, it fell to 2.48 and 3.12 mV. That run also had the dcc's new restoring stage (Duty-cycle correction below), which lengthens the reset at code 1111 at ss_hot from 663 to 749 ps, so it does not separate the two changes. The runs before it had the dcc of ca005be.
 
-**Code 1111 at ss_hot.** With the pulse of 426 ps the 30-sample sigma is 2.07, 2.48, 1.98, 1.96 and 2.54 mV at code 0000 and 2.15, 3.12, 2.11, 2.01 and 2.83 mV at code 1111 at tt, ss_hot, ss_cold, ff_cold and ff_hot (offset bench on the drawing of ca005be with the new sizes in its netlist). A still shorter pulse did not move code 1111 at ss_hot: XI3P of 3 um with XI4N of 1.5 um gave 3.06 mV, and XI3P of 4 um with XI4N of 2 um and XPP2 of 3 um also 3.06 mV. A pulse that ends at a fixed time after the rising CLK edge, from a line that clock_gen drives to every slice, keeps the window the same at every code (251 and 274 ps at ss_hot). Its prototype, built with the fast closing edge of the first cut, gave 3.84 and 4.50 mV at ss_hot and 5.17 and 5.03 mV at ff_hot (ten samples), and it was not tried again with the slow edges, because it adds a line to every slice. With the new dcc's longer reset at code 1111 and the redrawn slice, code 1111 still reads 3.40 mV at ss_hot (clean-clone CI run of d4ddfb1), so the window alone does not set it, and we have not found what does. The code-1111 row stays in signoff/pending with its best figure.
+**Code 1111 at ss_hot.** With the pulse of 426 ps the 30-sample sigma is 2.07, 2.48, 1.98, 1.96 and 2.54 mV at code 0000 and 2.15, 3.12, 2.11, 2.01 and 2.83 mV at code 1111 at tt, ss_hot, ss_cold, ff_cold and ff_hot (offset bench on the drawing of ca005be with the new sizes in its netlist, and the new dcc). A still shorter pulse did not move code 1111 at ss_hot: XI3P of 3 um with XI4N of 1.5 um gave 3.06 mV, and XI3P of 4 um with XI4N of 2 um and XPP2 of 3 um also 3.06 mV. A pulse that ends at a fixed time after the rising CLK edge, from a line that clock_gen drives to every slice, keeps the window the same at every code (251 and 274 ps at ss_hot). Its prototype, built with the fast closing edge of the first cut, gave 3.84 and 4.50 mV at ss_hot and 5.17 and 5.03 mV at ff_hot (ten samples), and it was not tried again with the slow edges, because it adds a line to every slice. With the new dcc's longer reset at code 1111 and the redrawn slice, code 1111 still reads 3.40 mV at ss_hot (clean-clone CI run of d4ddfb1), so the window alone does not set it, and we have not found what does. The code-1111 row stays in signoff/pending with its best figure.
 
 **Shift of each draw between the codes.** On the redrawn slice the offset of each of the 30 draws moves between codes 0000 and 1111 by 0.43, 1.22, 0.52, 0.37 and 0.48 mV rms at tt, ss_hot, ss_cold, ff_cold and ff_hot, and by at most 3.38 mV at ss_hot, where 4 of the 30 code-1111 searches left their 4 mV window and searched the whole 24 mV again (clean-clone CI run of d4ddfb1). The sigma at code 0000 is 2.14, 2.60, 1.98, 1.99 and 2.74 mV there, and at code 1111 2.28, 3.40, 2.17, 2.06 and 2.85 mV.
 
