@@ -31,7 +31,7 @@ XRN VDD PN VSS rppd w=2u l=20u b=0
 * local clock
 * CLKB and CLKD keep weak edges. While the latch switches stay closed after the strobe the
 * input pair still drives the latch as it starts to regenerate, which keeps the latch's own
-* offset small. Stronger edges here raised the offset sigma at ss_hot from 2.5 to 3.9 mV.
+* offset small. Stronger edges here raised the offset sigma at ss_hot to 3.9 mV.
 XI1N CLKB CLKC VSS VSS sg13_lv_nmos w=1u l=0.13u
 XI1P CLKB CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u
 XI2N CLKD CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
