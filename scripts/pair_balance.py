@@ -16,6 +16,8 @@ SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}
 
 def farads(text):
     match = re.fullmatch(r"([-+0-9.eE]+?)([afpn]?)", text)
+    if not match:
+        raise ValueError(f"unreadable capacitance {text!r}")
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
@@ -28,6 +30,8 @@ def couplings(path):
             if len(words) >= 4 and words[0].upper().startswith("C"):
                 a, b = sorted((words[1].upper(), words[2].upper()))
                 between[a, b] += farads(words[3]) * 1e15
+    if not between:
+        raise ValueError(f"no wire capacitance in {path}")
     return between
 
 
@@ -45,6 +49,8 @@ def report(path, worst):
     print("|---|---|---|")
     for a, b in PAIRS:
         ca, cb = total(between, a), total(between, b)
+        if not (ca > 0 and cb > 0):
+            raise ValueError(f"no wire capacitance on {a if not ca > 0 else b}")
         print("| %s / %s | %.3f / %.3f | %+.3f |" % (a, b, ca, cb, ca - cb))
     print()
     print("| Line | " + " | ".join("%s / %s" % pair for pair in PAIRS) + " |")

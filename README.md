@@ -107,7 +107,7 @@ An input beyond full scale gives code 0 or 31 and never wraps. The ramp bench dr
 | `flow/` | the encoder's configuration and constraints for the stock OpenROAD flow |
 | `benches/` | ngspice decks of the benches |
 | `touvane/` | measurement code: SNDR, ENOB, missing codes, code error, DNL and power, the readers of the benches, the model's calibration and the trim search |
-| `scripts/` | the bank generator, the slice's drawing script, the merge of its extracted fingers, and the datasheet's plots |
+| `scripts/` | the bank generator, the slice's drawing script, the merge of its extracted fingers, the balance of its matched pairs after extraction, and the datasheet's plots |
 | `signoff/` | the configurations of the converter and the slice, the project's copies of the locked limits, the crossings configuration, and the open items |
 | `doc/` | datasheet with its plots, design review, design notes, the slice picture |
 | `tests/` | pytest tests and their cases, the encoder's reset bench, and the planted faults as patches |
