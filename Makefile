@@ -59,13 +59,14 @@ extracted: layout
 	$(PYTHON) scripts/merge_fingers.py build/extracted/slice.spice build/layout/slice.spice
 
 # every configuration, whole and side by side; the last line of each log is its verdict
-# The slice's configuration is light, so it takes two cores beside the converter's.
+# The slice's and the trim crossings' configurations are light, so each takes two cores beside
+# the converter's.
 signoff: rtl extracted model
 	mkdir -p build
 	status=0; \
 	for config in $(RUNS); do \
 		name=$$(basename $$config .toml); jobs=$(JOBS); \
-		[ $$name = slice ] && jobs=2; \
+		case $$name in slice|trim_crossings) jobs=2;; esac; \
 		( signoff run -j $$jobs $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
 	done; \
 	wait; \

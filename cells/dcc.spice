@@ -31,42 +31,42 @@ XMNID dly CLK snd VSS sg13_lv_nmos w=3u l=0.13u
 * switch well above the starved current at ss
 XMNSD snd vbl VSS VSS sg13_lv_nmos w=26u l=1u ng=4
 * 5.2 x VBD unit, 260 uA
-* The nmos edge carries the trim. Its current sets the unit step, about 21 ps at tt.
+* The nmos edge carries the trim. Its current sets the unit step, about 22 ps at tt.
 Cwire_dly dly VSS 2f
 * wire estimate
 
 * delayed path, finishing stacks
 * Each stack conducts only while CLK holds and completes the swing, which the starved current
 * alone leaves short at code 1111.
-* The pmos stack waits for the strobe, so the strobe stays on the direct path. Gated by the
-* delayed clock it started late at the slow corners, dly began the next edge up to 0.13 V
-* below VDD at code 1111, and the top steps shrank.
-XMPFD dly CLK fpd VDD sg13_lv_pmos w=2u l=0.13u
+* The pmos stack waits for the strobe, so the strobe stays on the direct path. At 2 um it left
+* dly short of VDD at code 1111 when the next edge began, most with wcs capacitors, so the top
+* steps shrank in the periodic run while a first edge from a full reset kept its whole delay.
+XMPFD dly CLK fpd VDD sg13_lv_pmos w=4u l=0.13u
 * reset within the phase at ss
-XMPGD fpd direct VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMPGD fpd direct VDD VDD sg13_lv_pmos w=4u l=0.13u
 * released by the strobe
 XMNFD dly CLK fnd VSS sg13_lv_nmos w=0.75u l=0.13u
 * after the restoring stage only
 XMNGD fnd delayed VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 
 * delayed path, trim loads
-* A half cell of 1.8 um square is about 5 fF, so a unit is about 10 fF and 21 ps at 260 uA.
+* A half cell of 1.84 um square is about 5.4 fF, so a unit is about 10.7 fF and 22 ps at tt.
 * Every load is built from half cells, which keeps the lag at exactly half a unit.
-XCLD dly lagd cap_cmim w=1.8u l=1.8u
+XCLD dly lagd cap_cmim w=1.84u l=1.84u
 * fixed lag, half a unit
 XSLD lagd VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * lag switch held on
-XC0D dly b0d cap_cmim w=1.8u l=1.8u m=2
+XC0D dly b0d cap_cmim w=1.84u l=1.84u m=2
 * one unit
 XS0D b0d TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=2
 * 0.5u per half cell, a few ps of RC
-XC1D dly b1d cap_cmim w=1.8u l=1.8u m=4
+XC1D dly b1d cap_cmim w=1.84u l=1.84u m=4
 * two units
 XS1D b1d TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=4
-XC2D dly b2d cap_cmim w=1.8u l=1.8u m=8
+XC2D dly b2d cap_cmim w=1.84u l=1.84u m=8
 * four units
 XS2D b2d TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=8
-XC3D dly b3d cap_cmim w=1.8u l=1.8u m=16
+XC3D dly b3d cap_cmim w=1.84u l=1.84u m=16
 * eight units, one above the three others together
 XS3D b3d TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=16
 
@@ -75,28 +75,34 @@ XS3D b3d TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=16
 * barely on near VDD/2, so it switched with dly near 0.3 V at ss_cold against 0.42 V at ff_hot,
 * and most of the spread over corners came from there.
 * Here the nmos fights a copy of the bias current, so the trip sits near the starving gate
-* voltage. It is higher where the devices are slow, which offsets the wcs capacitors and the
-* lower current there, and the pull-up no longer waits for the pmos.
+* voltage and the pull-up no longer waits for the pmos. With the copy alone the trip rose so
+* far with slow devices that ss with bcs passives spanned under 12 points, because only wcs
+* capacitors had made up for it. The pmos on dly adds pull-up that grows with its gate drive,
+* so it lowers the trip where the devices are slow and raises it at high supply.
 XMNRD delayed dly VSS VSS sg13_lv_nmos w=4u l=0.13u
 * trip against the pull-up current
 XMPQD delayed VPS VDD VDD sg13_lv_pmos w=10u l=0.3u ng=2
 * about 100 uA, short for little drain load
-XMPRD delayed dly VDD VDD sg13_lv_pmos w=2u l=0.13u
-* finishes the rise, small to keep the trip
+XMPRD delayed dly VDD VDD sg13_lv_pmos w=4u l=0.13u
+* share of the trip, finishes the rise
 Cwire_delayed delayed VSS 1f
 * wire estimate
 
 * direct path, starved inverter
-XMPSA spa VPS VDD VDD sg13_lv_pmos w=48u l=1u ng=8
-* strobe edge, as the delayed path
+XMPSA spa VPS VDD VDD sg13_lv_pmos w=42u l=1u ng=8
+* strobe edge, 4.2 x diode, 210 uA
+* Code 0000 sits between the strobe edge and the delayed path's trim edge. This current places
+* it at about 48.5 to 51.5 % over the corners and the crossings.
 XMPIA dir CLK spa VDD sg13_lv_pmos w=6u l=0.13u ng=2
 * as the delayed path
-XMNIA dir CLK sna VSS sg13_lv_nmos w=3u l=0.13u
-* as the delayed path
-XMNSA sna vbl VSS VSS sg13_lv_nmos w=38u l=1u ng=4
-* 7.6 x VBD unit, 380 uA
+XMNIA dir CLK sna VSS sg13_lv_nmos w=4u l=0.13u
+* switch for the raised current
+XMNSA sna vbl VSS VSS sg13_lv_nmos w=50u l=1u ng=4
+* 10 x VBD unit, 500 uA
 * The direct path keeps a plain restoring inverter, which rises later than the delayed path's
 * stage at ss. This edge only has to lead the delayed one at code 0000, so its current is raised.
+* At 380 uA it still rose a few ps after the delayed clock at ss and 125 C, and the first step
+* there was about two thirds of the others.
 Cwire_dir dir VSS 2f
 * wire estimate
 
@@ -109,15 +115,15 @@ XMNGA fna direct VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 
 * direct path, same loads held off
 * same code 0000 load as dly
-XCLA dir laga cap_cmim w=1.8u l=1.8u
+XCLA dir laga cap_cmim w=1.84u l=1.84u
 XSLA laga VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XC0A dir b0a cap_cmim w=1.8u l=1.8u m=2
+XC0A dir b0a cap_cmim w=1.84u l=1.84u m=2
 XS0A b0a VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=2
-XC1A dir b1a cap_cmim w=1.8u l=1.8u m=4
+XC1A dir b1a cap_cmim w=1.84u l=1.84u m=4
 XS1A b1a VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=4
-XC2A dir b2a cap_cmim w=1.8u l=1.8u m=8
+XC2A dir b2a cap_cmim w=1.84u l=1.84u m=8
 XS2A b2a VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=8
-XC3A dir b3a cap_cmim w=1.8u l=1.8u m=16
+XC3A dir b3a cap_cmim w=1.84u l=1.84u m=16
 XS3A b3a VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=16
 
 * direct path, restoring inverter
