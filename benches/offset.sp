@@ -2,7 +2,9 @@
 .include $ROOT/cells/clock_gen.spice
 * Trapezoidal steps with a charge tolerance of 0.1 pC, as in the converter decks, took 2.9 s
 * against 7.1 s with gear at reltol 1e-4 for one step of the search at tt.
-.options chgtol=1e-13 rshunt=1e12
+* xmu=0.49 damps the trapezoidal rule slightly. With the plain rule single steps at ff_cold and
+* 1.08 V stopped on "timestep too small" at the comparator's reset edges.
+.options chgtol=1e-13 rshunt=1e12 xmu=0.49
 .param pos=31 code=0
 .csparam position={pos}
 .csparam common={vcm}
