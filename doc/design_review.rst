@@ -14,6 +14,8 @@ extraction of the slice, the converter decks' time-step tolerance and the
 model's calibration runs went to another such reader (X1 to X7). Three readers then
 took the signed-off converter of commit ca005be, its model and measurement code, and
 its drawn slice (Y1 to Y15), and one more reader the revised plan (Z1 to Z5).
+Case P1 came from a run of the duty bench at the crossings of passives against
+transistors.
 
 Severity says what the fault would have cost: *blocks* means a row of the
 specification could not be met, *risks* means a row could be lost at a corner
@@ -525,3 +527,9 @@ or in a long run, and *schedule* means CI time.
      - The project row bounds the differential threshold t(k) - t(32 - k) at
        the strobe against its DC value, 2.5 mV at every corner.
      - front_end bench, row threshold_error_at_strobe (clean-clone CI run of d4ddfb1).
+   * - P1
+     - With ss devices and bcs passives at 1.08 V the trim spans 10.98 points.
+     - blocks trim_span
+     - A PMOS share in the restoring stage's pull-up, a stronger reset of dly and a
+       leading direct clock give 13.10 points.
+     - signoff/trim_crossings.toml in CI.

@@ -65,11 +65,35 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Span spread over corners.** The restoring inverter's delay grows with its input slope, most at ss_cold, so the span runs from 13.2 points at ff_cold to 18.5 at ss_cold (duty deck with its real loads, CI run of commit 29faefd) against about 1.1 to 1.2 from the capacitor and supply terms alone. The unit was sized so that ff_cold keeps at least 13 points.
 
-**Span below 12 points at ff_hot.** The fifth corner, ff devices at 1.08 V and 125 C with bcs passives, gave a span of 11.71 points (duty bench, signoff sim at ff_hot on ca005be), while ss_cold gave 18.23. The restoring inverter of the delayed path, more than its input slope, set that spread. At 1.08 V and ss both of its devices are barely on near VDD/2, so at code 1111 it switched with dly near 0.30 V at ss_cold against 0.42 V at ff_hot, which added 122 ps to the span at ss_cold against 38 ps at ff_hot (scratch deck of the dcc with capacitor loads). The kit's cap_cmim moves by 10 % each way, so capacitors and supply alone give about 1.22 between ss and ff_hot rather than 1.1. The starving current at mid-ramp also reads 290 uA at ff_hot against 251 to 262 uA at ss, partly because preamp_bias gives 49.6 uA at ff_hot and 46.1 uA at ss_cold. The delayed path's restoring stage is now an NMOS that pulls against a 100 uA copy of the bias, with a small PMOS to finish the rise. Its trip sits near the starving gate voltage, which is higher where the devices are slow, and the span now runs from 12.13 points at ff_hot to 15.25 at tt, with 12.80 at ss_cold and 12.88 at ss_hot. The reset at code 1111 grew by 86 to 125 ps at the slow corners, to about 750 ps. A wider plain inverter (10.7 to 14.9 points in the scratch deck) and an NMOS against a 200 uA pull-up (6.3 to 12.5) were tried first.
+**Span below 12 points at ff_hot.** The fifth corner, ff devices at 1.08 V and 125 C with bcs passives, gave a span of 11.71 points (duty bench, signoff sim at ff_hot on ca005be), while ss_cold gave 18.23. The restoring inverter of the delayed path, more than its input slope, set that spread. At 1.08 V and ss both of its devices are barely on near VDD/2, so at code 1111 it switched with dly near 0.30 V at ss_cold against 0.42 V at ff_hot, which added 122 ps to the span at ss_cold against 38 ps at ff_hot (scratch deck of the dcc with capacitor loads). The kit's cap_cmim moves by 10 % each way, so capacitors and supply alone give about 1.22 between ss and ff_hot rather than 1.1. The starving current at mid-ramp also reads 290 uA at ff_hot against 251 to 262 uA at ss, partly because preamp_bias gives 49.6 uA at ff_hot and 46.1 uA at ss_cold. The delayed path's restoring stage is now an NMOS that pulls against a 100 uA copy of the bias, with a small PMOS to finish the rise. Its trip sits near the starving gate voltage, which is higher where the devices are slow, and the span then ran from 12.13 points at ff_hot to 15.25 at tt, with 12.80 at ss_cold and 12.88 at ss_hot. The reset at code 1111 grew by 86 to 125 ps at the slow corners, to about 750 ps. A wider plain inverter (10.7 to 14.9 points in the scratch deck) and an NMOS against a 200 uA pull-up (6.3 to 12.5) were tried first.
 
 **A reset of the delay node that did not finish.** At code 1111 the starved PMOS edge left dly 0.12 to 0.13 V below VDD at ss when the next edge began, which shortened the top codes at ss and hid part of the spread. With the new restoring stage and the PMOS finishing stack still gated by the delayed clock, that stack started later, and the top step at ss_cold fell to 0.03 points (duty bench, 230 uA against a 200 uA pull-up). The PMOS finishing stack is now released by the direct clock, after the strobe, so the strobe stays on the direct path.
 
-**Nominal duty and skew after the new stage.** At code 0000 the new stage is about 30 ps faster than the plain inverter at ss_cold and as fast at ff_cold, and its trip does not follow VDD, so with 250 uA the nominal duty ran from 49.67 % to 52.04 % (ff_cold over the limit). The delayed path now starves at 260 uA, which gives 49.62 % to 51.69 %. Without the old dummy gate the direct clock rose up to 15 ps after the delayed one at ss_hot (scratch deck), so the direct path starves at 380 uA, which gives a skew of 30 ps at ff_cold, 8 ps at ss_cold and -3.2 ps at ss_hot (duty bench). The two paths are therefore no longer alike up to the NAND, and the drawn trim cell must follow the schematic rather than copy one path. Each extra 0.1 point of span at ff_hot costs about 0.07 point of nominal duty at ff_cold with this stage, so 12.6 points at ff_hot would need a trip point that rises with VDD.
+**Nominal duty and skew after the new stage.** At code 0000 the new stage is about 30 ps faster than the plain inverter at ss_cold and as fast at ff_cold, and its trip does not follow VDD, so with 250 uA the nominal duty ran from 49.67 % to 52.04 % (ff_cold over the limit). The delayed path now starves at 260 uA, which gives 49.62 % to 51.69 %. Without the old dummy gate the direct clock rose up to 15 ps after the delayed one at ss_hot (scratch deck), so the direct path's NMOS starved at 380 uA, which gave a skew of 30 ps at ff_cold, 8 ps at ss_cold and -3.2 ps at ss_hot (duty bench). The two paths are therefore no longer alike up to the NAND, and the drawn trim cell must follow the schematic rather than copy one path. Each extra 0.1 point of span at ff_hot cost about 0.07 point of nominal duty at ff_cold with this stage, so 12.6 points at ff_hot needed a trip point that rises with VDD (next note).
+
+**Span below 12 points with slow devices and bcs passives.** The five corners always pair ss devices with wcs passives and ff devices with bcs ones. With ss devices and bcs passives at 1.08 V the span was 10.98 points at 125 C and 11.07 at -40 C, with smallest steps of 0.48 and 0.50 points (duty bench at the crossings of `signoff/trim_crossings.toml` with the cell of e50a2da). At equal passives ss devices spanned 9 to 13 % less than ff devices at 1.08 V and 125 C, 10.98 against 12.10 points with bcs and 12.87 against 14.71 with wcs, because the restoring stage's trip rose with the threshold and only the wcs capacitors had made up for it. Two smaller losses were largest at ss. The 2 um PMOS finishing stack left dly short of VDD at code 1111 when the next edge began, so the top step at ss shrank to 0.53 to 0.64 points against 0.8 to 1.0 in the middle, and the direct clock rose 3 to 5 ps after the delayed one at code 0000 at 125 C, which hid a quarter to a third of the first step.
+
+Part of the restoring stage's pull-up now comes from a 4 um PMOS on dly. Its current grows with its gate drive, so the trip falls where the devices are slow and rises at high supply. The PMOS finishing stack is 4 um, the direct path's NMOS starves at 500 uA through a 4 um switch, and the half cell is 1.84 um square, about 4 % more capacitance. The direct path's PMOS current, which times the strobe, went from 240 to 210 uA to bring code 0000 back into the middle of its window. The strobe therefore comes about 26 ps later at ss_hot, and the track phase there is 630 ps against 656 ps. We compared the cells on a scratch deck that times the edges of clock_gen in the duty deck's circuit and on the duty bench at four to 22 conditions before each offset run.
+
+The offset bench decides once, from a full reset of dly, so it sees the whole delay at code 1111, while the duty bench sees the periodic one, which a finishing stack that does not finish shortens. Its reset before the first strobe at code 1111 at ss_hot is 709 ps with the cell of e50a2da and 706 ps with this one (scratch copy of the offset deck that times CLKC). Four other cells were left out.
+
+| Cell tried | Result |
+|---|---|
+| The delayed path's restoring stage copied into the direct path | code 0000 at 51.1 to 53.7 %, over 52 % at tt, ff_cold and ff_hot |
+| A mirrored restoring stage in the direct path, a PMOS on dir against an NMOS copy of the bias | the direct clock rose 22 to 211 ps after the delayed one at ss_hot over four sizings, so it ended the evaluation at code 0000 |
+| Half cell 1.98 um with the 2 um finishing stack | 13.22 points with ss devices and bcs passives, but the code-1111 sigma at ss_hot rose from 3.40 to 4.00 mV on the undamped offset deck, because its reset at code 1111 fell to 654 ps |
+| Half cell 1.90 um with a 280 uA rise of dly and the 2 um finishing stack | 12.91 points, code-1111 sigma 3.60 mV at ss_hot on the undamped deck (reset 683 ps) |
+
+With this cell the offset bench stopped on "timestep too small" in single search steps of one draw at ff_cold and 1.08 V, at the comparator's reset edges (sample 4 in the clean-clone CI run of 5cbaaf4, and sample 5 with a 215 uA strobe current). A failed step keeps the previous step's data, and those draws read up to 1.5 mV off. The deck now damps the trapezoidal rule slightly (xmu of 0.49), and all 150 draws then run. With that deck the two cells compare as follows on the same 30 draws (signoff sim of the offset bench, the crossings from `signoff/crossings/touvane.toml`). Most of the rise at code 0000 with ff devices and typical passives is one draw that moved by 2.1 mV.
+
+| Condition | Code 0000, e50a2da | Code 0000, this cell | Code 1111, e50a2da | Code 1111, this cell |
+|---|---|---|---|---|
+| ss_hot | 2.60 mV | 2.56 mV | 3.40 mV | 3.38 mV |
+| ff_cold at 1.08 V | 1.99 mV | 1.97 mV | 2.02 mV | 2.04 mV |
+| ff, 1.08 V, 125 C, typical passives | 2.78 mV | 2.97 mV | 3.07 mV | 3.15 mV |
+| fs, 1.08 V, 125 C | 2.73 mV | 2.73 mV | 3.21 mV | 3.21 mV |
+
+The project configuration `signoff/trim_crossings.toml` now holds trim_span, trim_monotonic and trim_nominal in CI with ss devices and bcs passives at 1.08 V, at 125 C and at -40 C, and with ff devices and wcs passives at 1.32 V and -40 C and at 1.08 V and 125 C.
 
 ## Track-and-hold
 
@@ -163,21 +187,21 @@ The first cut gave 27.12 dB and 8.6 LSB at ss_hot, and 26.20 dB and 8.4 LSB at s
 
 ## Crossings
 
-`make -k -j3 crossings` ran each block's short benches once at the seven crossings of `signoff/crossings/touvane.toml`, on commit 9c3fb18 with the extracted slice: the duty bench (dcc, clock_gen and their loads), the front_end bench (T/H, slices and clock_gen), the memory bench (slice and clock_gen at code 1111), the decision deck (slice at code 0000) and the offset bench with 5 mismatch samples. Every row that these benches carry was met at every crossing. The offset figures are a sigma of 5 samples only, so they show that the slice still works there and do not stand for the 30-sample row.
+`make -k -j4 crossings` ran each block's short benches once at the seven crossings of `signoff/crossings/touvane.toml`, on commit 5cbaaf4 with the extracted slice and the mended dcc, and its offset runs again on 4fbca9e, whose offset deck damps the trapezoidal rule: the duty bench (dcc, clock_gen and their loads), the front_end bench (T/H, slices and clock_gen), the memory bench (slice and clock_gen at code 1111), the decision deck (slice at code 0000) and the offset bench with 5 mismatch samples. It took 2.7 minutes on 8 cores. Every row that these benches carry was met at every crossing but the offset's. Its 5 samples read 3.43 mV at code 0000 and 3.36 mV at code 1111 with ff devices at 1.08 V and 125 C, 3.09 and 3.52 mV with fs devices there, and 3.11 mV at code 1111 with sf devices at 1.08 V and 125 C. A sigma of 5 samples shows that the slice still works there and does not stand for the 30-sample row, whose figures at the ff and fs crossings are in the note on the span with slow devices and bcs passives above.
 
 | Crossing | Span (points) | Smallest step (points) | Nominal duty | Reset at 1111 | Held share | Stored decision move | Decision at 1111 | Decision at 0000 | Offset sigma, 5 samples |
 |---|---|---|---|---|---|---|---|---|---|
-| ff, 1.08 V, 125 C | 12.84 | 0.51 | 50.95 % | 724 ps | 1.97 % | 1.95 mV | 326 ps | 318 ps | 2.64 mV |
-| ss, bcs, 1.08 V, 125 C | 14.40 | 0.64 | 50.75 % | 697 ps | 2.09 % | 1.66 mV | 517 ps | 501 ps | 2.16 mV |
-| ff, wcs, 1.32 V, -40 C | 15.80 | 0.95 | 51.57 % | 653 ps | 0.97 % | 2.23 mV | 190 ps | 179 ps | 1.23 mV |
-| sf, 1.08 V, 125 C | 13.59 | 0.60 | 50.96 % | 709 ps | 1.44 % | 1.91 mV | 399 ps | 393 ps | 2.00 mV |
-| sf, 1.08 V, -40 C | 15.62 | 0.74 | 50.86 % | 670 ps | 0.87 % | 1.71 mV | 350 ps | 342 ps | 1.32 mV |
-| fs, 1.08 V, 125 C | 14.06 | 0.71 | 50.84 % | 702 ps | 2.26 % | 1.67 mV | 400 ps | 389 ps | 2.26 mV |
-| fs, 1.08 V, -40 C | 16.43 | 0.86 | 50.75 % | 657 ps | 0.37 % | 2.04 mV | 343 ps | 335 ps | 1.31 mV |
+| ff, 1.08 V, 125 C | 14.14 | 0.75 | 49.92 % | 718 ps | 1.98 % | 1.95 mV | 304 ps | 293 ps | 3.43 mV |
+| ss, bcs, 1.08 V, 125 C | 13.10 | 0.81 | 48.48 % | 769 ps | 1.92 % | 1.63 mV | 482 ps | 474 ps | 2.77 mV |
+| ff, wcs, 1.32 V, -40 C | 18.22 | 1.07 | 51.47 % | 604 ps | 0.24 % | 2.22 mV | 169 ps | 158 ps | 2.16 mV |
+| sf, 1.08 V, 125 C | 14.25 | 0.88 | 49.26 % | 732 ps | 1.60 % | 1.91 mV | 376 ps | 367 ps | 2.79 mV |
+| sf, 1.08 V, -40 C | 14.51 | 0.87 | 49.36 % | 722 ps | 0.58 % | 1.70 mV | 332 ps | 326 ps | 2.25 mV |
+| fs, 1.08 V, 125 C | 14.71 | 0.88 | 49.31 % | 719 ps | 2.29 % | 1.66 mV | 382 ps | 373 ps | 3.09 mV |
+| fs, 1.08 V, -40 C | 15.30 | 0.95 | 49.46 % | 704 ps | 0.67 % | 2.03 mV | 326 ps | 321 ps | 2.25 mV |
 
-The smallest span is 12.84 points, fast and hot at low supply, where the restoring inverter is fastest against a starved current that depends on the supply. The whole converter was not run at the crossings, so the ramp's end transitions there are not measured.
+The smallest span at the crossings is 13.10 points, with slow devices and bcs passives, and the largest 18.22, with fast devices and wcs passives at 1.32 V and -40 C. The whole converter was not run at the crossings, so the ramp's end transitions there are not measured.
 
-**The crossings on the merged slice.** `make -k -j3 crossings` ran again on commit f0ef2e7, whose circuits and decks are those of the CI run of 94d66be, with the slice's merged netlist. The duty, memory and front_end figures came out within 0.01 points, 0.01 mV and 0.01 % of the table above, and the decisions are faster, as the merged netlist is (decision at 0000 289 ps against 318 ps at ff, 1.08 V, 125 C, and 473 against 501 ps at ss with bcs passives). Two offset runs of 5 samples missed 3 mV, 3.41 mV at ff, 1.08 V, 125 C and 3.07 mV at fs, 1.08 V, 125 C, so the offset bench ran again with 30 samples there (`signoff sim signoff/crossings/touvane.toml offset --corner ff_hot_low --samples 30`, and fs_hot).
+**The crossings on the merged slice.** `make -k -j3 crossings` ran again on commit f0ef2e7, whose circuits and decks are those of the CI run of 94d66be, with the slice's merged netlist. The duty, memory and front_end figures came out within 0.01 points, 0.01 mV and 0.01 % of the first run of the crossings, on commit 9c3fb18, and the decisions are faster, as the merged netlist is (decision at 0000 289 ps against 318 ps at ff, 1.08 V, 125 C, and 473 against 501 ps at ss with bcs passives). Two offset runs of 5 samples missed 3 mV, 3.41 mV at ff, 1.08 V, 125 C and 3.07 mV at fs, 1.08 V, 125 C, so the offset bench ran again with 30 samples there (`signoff sim signoff/crossings/touvane.toml offset --corner ff_hot_low --samples 30`, and fs_hot).
 
 | Crossing | Offset sigma, 5 samples | Offset sigma, 30 samples | Preamplifier gain in reset |
 |---|---|---|---|
