@@ -38,9 +38,9 @@ Cwire_dly dly VSS 2f
 * delayed path, finishing stacks
 * Each stack conducts only while CLK holds and completes the swing, which the starved current
 * alone leaves short at code 1111.
-* The pmos stack waits for the strobe, so the strobe stays on the direct path. At 2 um it left
-* dly short of VDD at code 1111 when the next edge began, most with wcs capacitors, so the top
-* steps shrank in the periodic run while a first edge from a full reset kept its whole delay.
+* The pmos stack waits for the strobe, so the strobe stays on the direct path. It brings dly
+* back to VDD before the next edge at code 1111 at every corner, so the top steps keep their
+* size in steady clocking as after a full reset.
 XMPFD dly CLK fpd VDD sg13_lv_pmos w=4u l=0.13u
 * reset within the phase at ss
 XMPGD fpd direct VDD VDD sg13_lv_pmos w=4u l=0.13u
@@ -74,11 +74,11 @@ XS3D b3d TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=16
 * A plain inverter trips where its pmos turns on. At 1.08 V and ss both of its devices are
 * barely on near VDD/2, so it switched with dly near 0.3 V at ss_cold against 0.42 V at ff_hot,
 * and most of the spread over corners came from there.
-* Here the nmos fights a copy of the bias current, so the trip sits near the starving gate
-* voltage and the pull-up no longer waits for the pmos. With the copy alone the trip rose so
-* far with slow devices that ss with bcs passives spanned under 12 points, because only wcs
-* capacitors had made up for it. The pmos on dly adds pull-up that grows with its gate drive,
-* so it lowers the trip where the devices are slow and raises it at high supply.
+* Here the nmos fights a copy of the bias current and a pmos on dly, so the trip sits near the
+* starving gate voltage and the pull-up no longer waits for the pmos. The copy alone gives a
+* trip that rises with the threshold, which slow devices with bcs passives cannot afford. The
+* pmos's share grows with its gate drive, so it lowers the trip where the devices are slow and
+* raises it at high supply.
 XMNRD delayed dly VSS VSS sg13_lv_nmos w=4u l=0.13u
 * trip against the pull-up current
 XMPQD delayed VPS VDD VDD sg13_lv_pmos w=10u l=0.3u ng=2
@@ -101,8 +101,7 @@ XMNSA sna vbl VSS VSS sg13_lv_nmos w=50u l=1u ng=4
 * 10 x VBD unit, 500 uA
 * The direct path keeps a plain restoring inverter, which rises later than the delayed path's
 * stage at ss. This edge only has to lead the delayed one at code 0000, so its current is raised.
-* At 380 uA it still rose a few ps after the delayed clock at ss and 125 C, and the first step
-* there was about two thirds of the others.
+* At 500 uA it leads at every corner and crossing, so the first step is a whole unit.
 Cwire_dir dir VSS 2f
 * wire estimate
 

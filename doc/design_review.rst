@@ -389,13 +389,13 @@ or in a long run, and *schedule* means CI time.
      - blocks offset_sigma on a trimmed die
      - The pulse's last two stages are wider, so it lasts 426 instead of
        596 ps at ss_hot, and the latch switches keep their slow edges. With
-       the dcc's new restoring stage the window at code 1111 at ss_hot is
-       about 320 ps, where it was none. The offset bench
+       the dcc of P1 the window at code 1111 at ss_hot is about 290 ps,
+       where it was none. The offset bench
        bisects every sample at codes 0000 and 1111 and prints the shift, and
        the project row offset_sigma_code_1111 holds the code-1111 sigma at
-       all five corners. At ss_hot it reads 3.40 mV (2.60 mV at code 0000)
+       all five corners. At ss_hot it reads 3.38 mV (2.56 mV at code 0000)
        and stays in pending with the attempts listed in the design notes.
-     - offset bench, rows offset_sigma and offset_sigma_code_1111 (clean-clone CI run of d4ddfb1).
+     - offset bench, rows offset_sigma and offset_sigma_code_1111 (clean-clone CI run of c170124).
    * - Y3
      - The offset misses its limit with ff devices at 1.08 V and 125 C.
      - blocks offset_sigma

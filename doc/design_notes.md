@@ -73,7 +73,7 @@ Each note is a failure met while designing, with its cause and the fix that went
 
 **Span below 12 points with slow devices and bcs passives.** The five corners always pair ss devices with wcs passives and ff devices with bcs ones. With ss devices and bcs passives at 1.08 V the span was 10.98 points at 125 C and 11.07 at -40 C, with smallest steps of 0.48 and 0.50 points (duty bench at the crossings of `signoff/trim_crossings.toml` with the cell of e50a2da). At equal passives ss devices spanned 9 to 13 % less than ff devices at 1.08 V and 125 C, 10.98 against 12.10 points with bcs and 12.87 against 14.71 with wcs, because the restoring stage's trip rose with the threshold and only the wcs capacitors had made up for it. Two smaller losses were largest at ss. The 2 um PMOS finishing stack left dly short of VDD at code 1111 when the next edge began, so the top step at ss shrank to 0.53 to 0.64 points against 0.8 to 1.0 in the middle, and the direct clock rose 3 to 5 ps after the delayed one at code 0000 at 125 C, which hid a quarter to a third of the first step.
 
-Part of the restoring stage's pull-up now comes from a 4 um PMOS on dly. Its current grows with its gate drive, so the trip falls where the devices are slow and rises at high supply. The PMOS finishing stack is 4 um, the direct path's NMOS starves at 500 uA through a 4 um switch, and the half cell is 1.84 um square, about 4 % more capacitance. The direct path's PMOS current, which times the strobe, went from 240 to 210 uA to bring code 0000 back into the middle of its window. The strobe therefore comes about 26 ps later at ss_hot, and the track phase there is 630 ps against 656 ps. We compared the cells on a scratch deck that times the edges of clock_gen in the duty deck's circuit and on the duty bench at four to 22 conditions before each offset run.
+Part of the restoring stage's pull-up now comes from a 4 um PMOS on dly. Its current grows with its gate drive, so the trip falls where the devices are slow and rises at high supply. The PMOS finishing stack is 4 um, the direct path's NMOS starves at 500 uA through a 4 um switch, and the half cell is 1.84 um square, about 4 % more capacitance. The direct path's PMOS current, which times the strobe, went from 240 to 210 uA to bring code 0000 back into the middle of its window. The strobe therefore comes about 26 ps later at ss_hot, the track phase there is 630 ps against 656 ps, and a held sample keeps 2.59 % of the one before against 2.30 % (front_end bench, clean-clone CI runs of c170124 and d4ddfb1). The reset at code 1111 at ss_hot is 719 ps against 749 ps, which leaves about 290 ps after the 426 ps reset pulse, and a 12.5 mV input after a full-scale opposite sample still resolves in 492 ps there against 490 ps (memory bench, clean-clone CI run of c170124 and signoff sim with the cell of e50a2da). We compared the cells on a scratch deck that times the edges of clock_gen in the duty deck's circuit and on the duty bench at four to 22 conditions before each offset run.
 
 The offset bench decides once, from a full reset of dly, so it sees the whole delay at code 1111, while the duty bench sees the periodic one, which a finishing stack that does not finish shortens. Its reset before the first strobe at code 1111 at ss_hot is 709 ps with the cell of e50a2da and 706 ps with this one (scratch copy of the offset deck that times CLKC). Four other cells were left out.
 
@@ -141,7 +141,7 @@ The model (`model/`) is real-number SystemVerilog under Verilator with the encod
 
 **Names of the timing runs.** The tester's runs at 1.08 V and 27 C and the corner's runs at the frozen code wrote the same deck names, so the corner's runs overwrote the tester's logs. Each now carries its place in its name.
 
-**The stretch ENOB at ss_hot.** In the clean-clone CI run of d4ddfb1 the model's ENOB after trim read 4.57 and 4.55 bits on the two draws at ss_hot, below the 4.6-bit stretch row, which the run of 94d66be met at every corner (4.61 bits worst, at ff_cold). The other corners read 4.61 to 4.72 bits. That run changed the ladder, the dcc, the reset pulse and the slice's drawing at once, and the cause of the drop at ss_hot has not been traced. The stretch row gates nothing.
+**The stretch ENOB at ss_hot.** In the clean-clone CI run of d4ddfb1 the model's ENOB after trim read 4.57 and 4.55 bits on the two draws at ss_hot, below the 4.6-bit stretch row, which the run of 94d66be met at every corner (4.61 bits worst, at ff_cold). The other corners read 4.61 to 4.72 bits. That run changed the ladder, the dcc, the reset pulse and the slice's drawing at once, and the cause of the drop at ss_hot has not been traced. With the dcc mended for slow devices and bcs passives the two draws at ss_hot read 4.53 and 4.56 bits (clean-clone CI run of c170124). The stretch row gates nothing.
 
 **The noise estimate.** ngspice has no periodic noise analysis, so the model's noise is an estimate: the preamplifier's output noise from .noise in reset, referred to the input through its gain of about 2.1, with kT/C of 2.5 pF added. It gives 0.23 mV at tt, about a hundredth of an LSB, so the model's SNDR hardly depends on it.
 
@@ -369,3 +369,21 @@ Every bench's figures but those of the ramp and the sine came out as in the CI r
 | flow | 3.0 | | | | | 1 | |
 
 That is about 310 CPU-minutes, against the aim of 200. The five ramps take 119, the model runs 70 and the offset samples 47. The code-1111 offsets cost no samples of their own, only four search steps on each sample's own draw, and the offset search reads the latch 0.45 ns after the strobe, which took a sample from 54 to about 20 s. The ramps at a trtol of 2 and the model runs, which repeat their calibration at every corner and draw, are the levers left, and neither was changed in this run.
+
+**The clean-clone run of commit c170124.** With the dcc mended for slow devices and bcs passives, the damped offset deck and the new configuration `signoff/trim_crossings.toml`, `.ci/run` took 1,011 s of wall time on 8 cores, and the user time of all processes was 122 CPU-minutes. The slice's and the trim crossings' configurations signed off, and the converter's ended open on the code-1111 offset at ss_hot (3.38 mV). The converter's rows took 892 s and its three planted faults 100 s. A run of commit 5cbaaf4 just before, without the damping, took 996 s and failed on the offset draw at ff_cold that stopped on "timestep too small" (note on the span with slow devices and bcs passives). Each bench's runs took the following minutes, from the time stamps of their run folders.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | Runs | Budget a run (architecture) |
+|---|---|---|---|---|---|---|---|
+| offset | 5.2 | 4.2 | 3.5 | 3.8 | 3.3 | 30 samples a corner, codes 0000 and 1111 | 0.2 min a sample |
+| decision | | 2.4 | | | | ss_hot only, with the tester's search | 4 min |
+| memory | 0.2 | 0.1 | 0.1 | 0.2 | 0.1 | 1 | 1 min |
+| front_end | 0.6 | 0.7 | 0.8 | 0.6 | 0.6 | 1 | none |
+| duty | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 1 | 2 min |
+| ramp | 9.5 | 7.7 | 8.4 | 9.7 | 8.8 | 1 | 18 min |
+| agree | 9.1 | | | | | 1, with the model's calibration beside it | 22 min |
+| model | 4.5 | 4.0 | 6.7 | 4.7 | 4.2 | 2 draws a corner | 5 min |
+| dnl | 1.5 | 1.4 | 4.0 | 1.6 | 1.4 | 2 draws a corner, at 1.08 V | 2 min |
+| logic | 0.0 | | | | | 1 | 6 min with flow |
+| flow | 0.9 | | | | | 1 | |
+
+The four duty runs of the trim crossings took 0.5 minutes each. That is about 120 CPU-minutes, against about 310 in the run of d4ddfb1, with the same benches but the dcc, the offset deck's damping and those four runs. We did not run d4ddfb1 again on this machine, so these two runs do not tell how much of the difference lies in the machine, and the aims of 30 minutes and 200 CPU-minutes are met here on a machine whose speed against the earlier one we have not measured.
