@@ -528,8 +528,8 @@ or in a long run, and *schedule* means CI time.
        the strobe against its DC value, 2.5 mV at every corner.
      - front_end bench, row threshold_error_at_strobe (clean-clone CI run of d4ddfb1).
    * - P1
-     - With ss devices and bcs passives at 1.08 V the trim spans 10.98 points.
+     - With ss devices and bcs passives at 1.08 V the span is 10.98 points.
      - blocks trim_span
-     - A PMOS share in the restoring stage's pull-up, a stronger reset of dly and a
-       leading direct clock give 13.10 points.
-     - signoff/trim_crossings.toml in CI.
+     - A PMOS share in the trip, a full reset of dly and a leading direct
+       clock give 13.10 points.
+     - signoff/trim_crossings.toml (CI run of c170124).
