@@ -10,7 +10,7 @@ The input passes a bootstrapped CMOS track-and-hold onto cap_cmim hold capacitor
 
 The duty-cycle correction cell is the technique of this macro. It delays the inverted sample clock through a starved inverter whose cap_cmim loads are switched by TRIM[3:0], and a NAND edge combiner merges the delayed and direct clocks, so only the end of the comparators' evaluation phase moves with the code. A longer evaluation buys the latches regeneration time at low supply, until the reset phase grows too short. One unit is about 22 ps at tt. The delayed path's restoring stage trips against a copy of the bias current and a PMOS on the delay node instead of at an inverter's threshold. The 16 codes span 12.8 to 16.3 points over the five corners and 13.1 to 18.2 points at the seven crossings of ``make crossings``, slow devices with bcs passives and fast ones with wcs passives among them, and code 0000 lies between 48.5 and 51.5 % there (CI run of c170124, crossings run on 5cbaaf4 with the same dcc).
 
-The 31 SR outputs form a thermometer code. The encoder votes out single bubbles with a three-input majority, cuts the voted code to a one-hot line and addresses a quasi-gray ROM, so a remaining double line costs at most one gray bit. The gray word is registered on CLKD, and converted to offset binary and registered on the next CLKD edge. Voting, ROM and conversion together do not fit between the latest comparator decision (700 ps after the strobe) and the next strobe at the slow corner, which is why the conversion has a register stage of its own.
+The 31 SR outputs form a thermometer code. The encoder votes out single bubbles with a three-input majority, cuts the voted code to a one-hot line and addresses a quasi-gray ROM. The gray word is registered on CLKD, and converted to offset binary and registered on the next CLKD edge. Voting, ROM and conversion together do not fit between the latest comparator decision (700 ps after the strobe) and the next strobe at the slow corner, which is why the conversion has a register stage of its own.
 
 A sample held on the falling CLK edge of period n therefore appears on D about three periods later, after the comparators' strobe and the two encoder registers. An input beyond full scale gives code 0 or 31 and never wraps.
 
@@ -28,7 +28,7 @@ Ports
      - Function
    * - VINP, VINN
      - input
-     - 0.8 V +/- 0.2 V each
+     - 0.8 V +/- 0.2 V each, driven from 25 ohm each side
      - analog input, held on the falling CLK edge
    * - VREFP, VREFN
      - input
@@ -40,7 +40,7 @@ Ports
      - bias of the preamplifier tails and the dcc
    * - CLK
      - input
-     - CMOS, 500 MHz, 50 %
+     - CMOS, 500 MHz, 50 % duty at the pin
      - sample clock
    * - TRIM[3:0]
      - input
@@ -76,6 +76,8 @@ Results
 Every row below is judged at its worst corner and mismatch draw in the clean-clone CI run of commit c170124, at the five corners tt, ss_hot, ss_cold, ff_cold and ff_hot. The slice's configuration and the trim crossings' configuration signed off there, and the converter's ended open on one project row, the offset sigma at code 1111, which reads 3.38 mV at ss_hot against 3 mV. The trim crossings hold the span, the smallest step and code 0000 with ss devices and bcs passives at 1.08 V and with ff devices and wcs passives, where the worst figures are 13.10 points, 0.77 points and 48.48 %. The table and the plots are written by ``scripts/plot_datasheet.py`` from that run (``make datasheet``). Transistor figures simulate the slice's extracted netlist with its fingers merged, beside the schematics of the track-and-hold, ladder, bias and clock blocks with estimated wire loads. Model figures come from the real-number model calibrated at the same corner by short runs of those netlists. The slice's own decision time, on Magic's extracted netlist alone, is 567.3 ps at ss_hot against the same 700 ps limit. The offset bench takes its input through the track-and-hold and clocks the slice from clock_gen at codes 0000 and 1111. At the crossings ff devices at 1.08 V and 125 C with typical passives, and fs devices at 1.08 V and 125 C, 30 offset samples give 2.97 and 2.73 mV at code 0000 and 3.15 and 3.21 mV at code 1111 (signoff sim on 4fbca9e), which stay open.
 
 The tester's search chose code 0000 at every corner, because the model's SNDR differs by less than 0.01 dB between codes there, and the lower code wins a tie. The model does not yet carry a memory or an offset for each code, so this choice is not yet the transistors'. The noise of the model is an estimate from .noise of the preamplifier and kT/C of the hold capacitors (0.19 to 0.34 mV over the corners), because ngspice has no periodic noise analysis.
+
+The figures hold with VINP and VINN driven from 25 ohm each side and CLK at 50 % duty at the pin, as every whole-converter bench drives them. The track-and-hold tracks until CLK falls, so a higher source impedance or a shorter CLK high time lowers its gain near Nyquist at the slow corner, and with 50 ohm on each side and CLK at 48 % the converter misses 4.3 bits at ss_hot.
 
 Typical performance at tt from 1.2 V: 15.34 mW with the ladder and without the encoder, 30.34 dB SNDR (4.75 bits) on 128 transistor samples of a -1 dBFS tone at 238.28 MHz, and 30.04 dB (4.70 bits) on 4096 model samples at 240.85 MHz for the first mismatch draw.
 

@@ -1,10 +1,9 @@
 // Thermometer to binary encoder of the converter. Three-input majority voting
 // removes single bubbles, the voted code is cut to a one-hot line, and the
-// one-hot lines address a quasi-gray ROM, so a residual double line costs at
-// most one gray bit. The gray word is registered on the rising edge of the
-// comparator strobe clock, and converted to offset binary and registered on the
-// next one, because voting, ROM and conversion together do not fit between the
-// latest decision and the next strobe at the slow corner.
+// one-hot lines address a quasi-gray ROM. The gray word is registered on the
+// rising edge of the comparator strobe clock, and converted to offset binary
+// and registered on the next one, because voting, ROM and conversion together
+// do not fit between the latest decision and the next strobe at the slow corner.
 
 `timescale 1ps / 1ps
 

@@ -52,7 +52,7 @@ The figures below are from the clean-clone run of `.ci/run` on commit c170124, o
 | Hold slack at slow and fast corners, 5 % derate | at least 0 ns | 0.116 ns | | flow |
 | Strobe after the hold edge (project's own) | at least 900 ps | 1175 ps | ff_cold | transistors |
 | Move of a stored decision in reset (project's own) | at most 120 mV | 2.22 mV | ff_cold | transistors |
-| 12.5 mV after full scale at code 1111 (project's own) | 0 wrong | 0 | every corner | transistors |
+| 12.5 mV after full scale at code 1111, ideal source on 2.5 pF (project's own) | 0 wrong | 0 | every corner | transistors |
 | Share of the previous sample at the strobe (project's own) | at most 3 % | 2.59 % | ss_hot | transistors |
 | Offset sigma at code 1111 (project's own) | at most 3 mV | 3.38 mV, missed | ss_hot, 30 samples | transistors |
 | Threshold error at the strobe (project's own) | at most 2.5 mV | 1.33 mV | ss_hot | transistors |
@@ -60,7 +60,7 @@ The figures below are from the clean-clone run of `.ci/run` on commit c170124, o
 | Smallest step, passives against transistors (project's own) | at least 0 points | 0.77 points | ss_bcs_cold | transistors |
 | Duty cycle at code 0000, passives against transistors (project's own) | 48 to 52 % | 48.48 % | ss_bcs_hot | transistors |
 
-The offset bench takes its input through the track-and-hold, clocks the slice from clock_gen and bisects each mismatch sample at codes 0000 and 1111. Its sigma at code 0000 is 2.10, 2.56, 1.97, 1.97 and 2.62 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot, and at code 1111 2.28, 3.38, 2.19, 2.04 and 2.85 mV. The tester's search chose code 0000 at every corner. Its model SNDR differs by less than 0.01 dB between the 16 codes, because the model still gives every code the same memory, so the tie goes to the lower code (design notes, Model and its calibration). The transistor sine run converted a 238.28 MHz tone at 30.34 dB SNDR, with a fitted amplitude of 14.13 LSB against 14.26 LSB at -1 dBFS, and the model gave 30.16 dB for the same tone. The slow ramp's first, middle and last transitions lay at -379.6, +1.6 and +376.6 mV at tt and ff_cold, at -373.4, +1.6 and +370.4 mV at ss_hot, at -373.4, +1.6 and +376.6 mV at ss_cold, and at -367.1, +1.6 and +370.4 mV at ff_hot, read halfway between samples 6.25 mV apart. At ff_hot the end transitions therefore lie up to 8 mV inside their places, beyond a quarter LSB, and this is open. At every corner the ramp's first code was 0 and its last 31, with no wrap.
+The memory deck drives its 12.5 mV input after full scale from an ideal source through 25 ohm onto 2.5 pF, and through the track-and-hold the same case is decided wrong at ss_hot, because the held share of the full-scale sample, about 16 mV at position 1, exceeds 12.5 mV (design notes, Memory deck through the T/H). The offset bench takes its input through the track-and-hold, clocks the slice from clock_gen and bisects each mismatch sample at codes 0000 and 1111. Its sigma at code 0000 is 2.10, 2.56, 1.97, 1.97 and 2.62 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot, and at code 1111 2.28, 3.38, 2.19, 2.04 and 2.85 mV. The tester's search chose code 0000 at every corner. Its model SNDR differs by less than 0.01 dB between the 16 codes, because the model still gives every code the same memory, so the tie goes to the lower code (design notes, Model and its calibration). The transistor sine run converted a 238.28 MHz tone at 30.34 dB SNDR, with a fitted amplitude of 14.13 LSB against 14.26 LSB at -1 dBFS, and the model gave 30.16 dB for the same tone. The slow ramp's first, middle and last transitions lay at -379.6, +1.6 and +376.6 mV at tt and ff_cold, at -373.4, +1.6 and +370.4 mV at ss_hot, at -373.4, +1.6 and +376.6 mV at ss_cold, and at -367.1, +1.6 and +370.4 mV at ff_hot, read halfway between samples 6.25 mV apart. At ff_hot the end transitions therefore lie up to 8 mV inside their places, beyond a quarter LSB, and this is open. At every corner the ramp's first code was 0 and its last 31, with no wrap.
 
 CI aims at 30 minutes and took 16.9 in that run. From the time stamps of their run folders the converter's benches took about 117 CPU-minutes, of which the five ramps took 44, the ten model runs 24, the 150 offset samples 20, the ten dnl runs 10 and the sine 9 (design notes, Run time). The user time of all processes was 122 CPU-minutes, inside the aim of 200 that a machine of 2 cores would need to finish CI within its limit. The benches are those of the run of d4ddfb1, which took 45.2 minutes and about 310 CPU-minutes, apart from the dcc, the damped offset deck and the four duty runs of the trim crossings. We did not run the older commit on this machine, so the two runs do not show how much of the difference lies in the machine.
 
@@ -88,10 +88,10 @@ All of them need the tools of this machine's image: ngspice 45 with d_cosim, Ica
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| VINP, VINN | input | 0.8 V +/- 0.2 V each | analog input |
+| VINP, VINN | input | 0.8 V +/- 0.2 V each, driven from 25 ohm each side | analog input |
 | VREFP, VREFN | input | 1.0 V, 0.6 V | ladder references |
 | IBIAS | input | 50 uA into the pin | bias of the preamplifier tails and the dcc |
-| CLK | input | CMOS, 500 MHz, 50 % | sample clock, the input is held on its falling edge |
+| CLK | input | CMOS, 500 MHz, 50 % duty at the pin | sample clock, the input is held on its falling edge |
 | TRIM[3:0] | input | CMOS, static | duty-cycle trim code, 0000 nominal |
 | RST_N | input | CMOS | encoder reset, active low |
 | D[4:0] | output | CMOS | output code, offset binary, registered |
