@@ -386,4 +386,4 @@ That is about 310 CPU-minutes, against the aim of 200. The five ramps take 119, 
 | logic | 0.0 | | | | | 1 | 6 min with flow |
 | flow | 0.9 | | | | | 1 | |
 
-The four duty runs of the trim crossings took 0.5 minutes each. That is about 120 CPU-minutes, against about 310 in the run of d4ddfb1, with the same benches but the dcc, the offset deck's damping and those four runs. We did not run d4ddfb1 again on this machine, so these two runs do not tell how much of the difference lies in the machine, and the aims of 30 minutes and 200 CPU-minutes are met here on a machine whose speed against the earlier one we have not measured. A second clean-clone run, on 3b58ff2, whose circuits and decks are those of c170124 with the dcc's comments rewritten, took 960 s and 117 CPU-minutes of user time and wrote the same values.csv for all three configurations.
+The four duty runs of the trim crossings took 0.5 minutes each. That is about 120 CPU-minutes, against about 310 in the run of d4ddfb1, with the same benches but the dcc, the offset deck's damping and those four runs. We did not run d4ddfb1 again on this machine, so these two runs do not tell how much of the difference lies in the machine, and the aims of 30 minutes and 200 CPU-minutes are met here on a machine whose speed against the earlier one we have not measured. A second clean-clone run, on 3b58ff2, whose circuits and decks are those of c170124 with the dcc's comments rewritten, took 960 s and 117 CPU-minutes of user time and wrote the same values.csv for all three configurations. A clean-clone run of 26180cc, which changes documents and one RTL comment only, took 959 s and 117 CPU-minutes, and its verdicts and its one open row were those of c170124.
